@@ -2,14 +2,17 @@
 #   make        typical-corner characterisation: VREF, IREF, best trim code and its TC
 #   make test   the project's tests, signoff run on every configuration, then the pending list
 #   make netlist  retype the generated resistor bank
+#   make gds    draw the SCCT core into build/gds/scct_core.gds
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/havenref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT := build/characterise
 
-.PHONY: all characterise test pytest signoff pending netlist
+.PHONY: all characterise test pytest signoff pending netlist gds layout_png
 
 all: characterise
 
@@ -38,3 +41,9 @@ pending:
 
 netlist:
 	$(PYTHON) circuit/res_bank.py > circuit/res_bank.sp
+
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/scct_core.py
+
+layout_png: gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/scct_core_png.py
