@@ -49,8 +49,8 @@ PORTS = ["VDD", "VSS", "ptat_mg", "ctat_mg", "ptat_v", "ctat_v", "ptat_r", "ctat
 
 # PLACEMENT, top row first
 # T is a well tie, P a substrate tie, D a shorted dummy unit, and the well of a row ends
-# at a bar. The mirror array is point-symmetric about its centre, so every pair of units
-# shares one centroid.
+# at a bar. The mirror array is point-symmetric about its centre, so every leg of two or
+# four units has its centroid there and single units face each other across it.
 WELLS = {"mirror": "VDD", "scct": "ctat_top"}
 ROWS = [
     ("mirror", "T D D D T D D T D D T D D D T"),
@@ -91,9 +91,9 @@ def pcell(kind, w, l):
     if key not in cache:
         cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"})
         act = cell.dbbox_per_layer(L["activ"])
-        gate = cell.dbbox_per_layer(L["poly"])
+        poly = cell.dbbox_per_layer(L["poly"])
         stripes = sorted((s.dbbox() for s in cell.shapes(L["m1"]).each()), key=lambda b: b.left)
-        cache[key] = (cell, act, gate, stripes[0].center().x, stripes[-1].center().x)
+        cache[key] = (cell, act, poly, stripes[0].center().x, stripes[-1].center().x)
     return cache[key]
 
 
