@@ -3,6 +3,7 @@
 #   make test   the project's tests, signoff run on every configuration, then the pending list
 #   make netlist  retype the generated resistor bank
 #   make gds    draw the SCCT core into build/gds/scct_core.gds
+#   make layout_rules  latch-up reach and wide-metal spacing on the drawn core
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -12,7 +13,7 @@ CONFIG := signoff/havenref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT := build/characterise
 
-.PHONY: all characterise test pytest signoff pending netlist gds layout_png
+.PHONY: all characterise test pytest signoff pending netlist gds layout_png layout_rules
 
 all: characterise
 
@@ -47,3 +48,6 @@ gds:
 
 layout_png: gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/scct_core_png.py
+
+layout_rules: gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/own_rules.py -rd gds=build/gds/scct_core.gds
