@@ -115,7 +115,7 @@ for row_index, (group, line) in enumerate(ROWS):
     for token in tokens:
         if token == "|":
             items.append(("|", None))
-        elif token in "TP":
+        elif token in ("T", "P"):
             items.append((token, None))
         elif token == "D":
             items.append(("pmos", UNIT[:2], "VDD", "VDD", "VDD"))
@@ -147,7 +147,8 @@ for row_index, (group, line) in enumerate(ROWS):
             well_end = x - GAP
             x += WELL_GAP
             continue
-        if item[0] in "TP":
+        if item[0] in ("T", "P"):
+            # Ties stay at least 1 um tall beside the 0.3 um trim legs, for the minimum Activ area.
             tie_net = well if item[0] == "T" else "VSS"
             tie_h = max(height, 1.0)
             box("activ", x, y0, x + 0.36, y0 + tie_h)
