@@ -68,6 +68,7 @@ GAP = 1.0         # between devices in a row
 PITCH = 0.6       # Metal2 bus pitch
 WIRE = 0.3        # Metal1 and Metal2 width
 WELL_GAP = 3.0    # between groups
+SHORT = 0.6       # gate length below which the source stub turns down, clear of the gate pad
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
@@ -125,9 +126,9 @@ for row_index, (group, line) in enumerate(ROWS):
             fingers_left[token] -= 1
             items.append((kind, (w / fingers, l), drain, gate, source))
     height = max(pcell(i[0], i[1][0], i[1][1])[1].top for i in items if i[1])
-    up = sorted({n for i in items if i[1] for n in (i[3], i[4])} | {well for t in tokens if t == "T"}
-                | {"VSS" for t in tokens if t == "P"})
-    down = sorted({i[2] for i in items if i[1]})
+    up = sorted({i[3] for i in items if i[1]} | {i[4] for i in items if i[1] and i[1][1] >= SHORT}
+                | {well for t in tokens if t == "T"} | {"VSS" for t in tokens if t == "P"})
+    down = sorted({i[2] for i in items if i[1]} | {i[4] for i in items if i[1] and i[1][1] < SHORT})
 
     if previous_group and group != previous_group:
         y_cursor -= WELL_GAP
@@ -172,16 +173,21 @@ for row_index, (group, line) in enumerate(ROWS):
 
         # gate contact on a poly extension
         box("poly", x + poly.left - act.left, a_top, x + poly.right - act.left, a_top + 0.6)
+        box("poly", xg - 0.15, a_top + 0.27, xg + 0.15, a_top + 0.57)
         box("cont", xg - 0.08, a_top + 0.34, xg + 0.08, a_top + 0.5)
-        for net, xt, y_from, side in [(source, xs, a_top - 0.25, "up"), (gate, xg, a_top + 0.27, "up"),
-                                      (drain, xd, y0 + 0.25, "down")]:
+        if l >= SHORT:
+            source_stub = (source, xs, a_top - 0.25, "up")
+        else:
+            source_stub = (source, xs, y0 + 0.25, "down")
+        for net, xt, y_from, side in [source_stub, (gate, xg, a_top + 0.27, "up"), (drain, xd, y0 + 0.25, "down")]:
             bus = buses[(row_index, side, net)]
             end = bus[0] + (0.15 if side == "up" else -0.15)
             box("m1", xt - WIRE / 2, y_from, xt + WIRE / 2, end)
             bus[1].append(xt)
         x += act.width() + GAP
 
-    wells.append((group, well_end or x - GAP, act_top + 1.0, y0 - 1.0))
+    if well:
+        wells.append((group, well_end or x - GAP, act_top + 1.0, y0 - 1.0))
     right_edge = max(right_edge, x - GAP)
 
 assert all(v == 0 for v in fingers_left.values()), fingers_left
