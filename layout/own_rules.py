@@ -8,6 +8,7 @@ import klayout.db as db
 ACTIV = (1, 0)
 PSD = (14, 0)
 NSD_BLOCK = (7, 21)
+CONT = (6, 0)
 NWELL = (31, 0)
 
 LU_B_UM = 20.0
@@ -77,7 +78,8 @@ def lu_b(layout, cell):
     activ = region(layout, cell, ACTIV)
     nwell = region(layout, cell, NWELL)
     nplus = (activ - region(layout, cell, PSD) - region(layout, cell, NSD_BLOCK)) - nwell
-    ties = (activ & region(layout, cell, PSD)) - nwell
+    # A pSD square without a contact ties nothing.
+    ties = ((activ & region(layout, cell, PSD)) - nwell).interacting(region(layout, cell, CONT))
     if nplus.is_empty():
         return 0.0, 0.0
     if ties.is_empty():

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "own_rules.py"
 
-ACTIV, PSD, NWELL, METAL1, METAL2, TOPMETAL2 = (1, 0), (14, 0), (31, 0), (8, 0), (10, 0), (134, 0)
+ACTIV, PSD, CONT, NWELL, METAL1, METAL2, TOPMETAL2 = (1, 0), (14, 0), (6, 0), (31, 0), (8, 0), (10, 0), (134, 0)
 
 
 def draw(path, shapes):
@@ -36,8 +36,11 @@ def nplus(x1, y1, x2, y2):
     return (ACTIV, x1, y1, x2, y2)
 
 
-def ptap(x1, y1, x2, y2):
-    return [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)]
+def ptap(x1, y1, x2, y2, contact=True):
+    shapes = [(ACTIV, x1, y1, x2, y2), (PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)]
+    if contact:
+        shapes.append((CONT, x1 + 0.1, y1 + 0.1, x1 + 0.26, y1 + 0.26))
+    return shapes
 
 
 # LU.B
@@ -76,6 +79,12 @@ def test_lu_b_reports_the_farthest_area_in_either_order(tmp_path, order):
     code, figures = check(draw(tmp_path / "a.gds", [*areas[::order], *ptap(-1, 0, 0, 1)]))
     assert code == 0
     assert figures["lu_b_worst_um"] == pytest.approx((16**2 + 1) ** 0.5, abs=0.05)
+
+
+def test_lu_b_tie_without_contact_ties_nothing(tmp_path):
+    code, figures = check(draw(tmp_path / "a.gds", [nplus(0, 0, 1, 1), *ptap(3, 0, 4, 1, contact=False)]))
+    assert code == 1
+    assert figures["lu_b_worst_um"] == float("inf")
 
 
 def test_lu_b_without_a_tie_fails(tmp_path):
