@@ -1,9 +1,10 @@
 # havenref: power-gated voltage and current reference, IHP SG13G2.
 #   make        typical-corner characterisation: VREF, IREF, best trim code and its TC
-#   make test   the project's tests, signoff run on every configuration, then the pending list
-#   make netlist  retype the generated resistor bank
+#   make test   the project's tests, the core's own rule checks, signoff run on every configuration, then the pending list
 #   make gds    draw the SCCT core into build/gds/scct_core.gds
-#   make layout_rules  latch-up reach and wide-metal spacing on the drawn core
+#   make layout_png  retake the committed picture of the drawn core
+#   make netlist  retype the generated resistor bank
+#   make crossings  each block's benches at the device, supply and passive crossings, outside CI
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -13,23 +14,26 @@ CONFIG := signoff/havenref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT := build/characterise
 
-.PHONY: all characterise test pytest signoff pending netlist gds layout_png layout_rules
+.PHONY: all characterise test pytest own_rules signoff pending netlist gds layout_png crossings
 
 all: characterise
 
-characterise:
+characterise: gds
 	mkdir -p $(OUT)
 	$(SIGNOFF) sim $(CONFIG) power_up --corner tt > $(OUT)/power_up.txt 2>&1 || { cat $(OUT)/power_up.txt; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt > $(OUT)/tempco.txt 2>&1 || { cat $(OUT)/tempco.txt; exit 1; }
 	$(PYTHON) meas/summary.py $(OUT)/power_up.txt $(OUT)/tempco.txt
 
-test: pytest signoff pending
+test: pytest own_rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+own_rules: gds
+	$(PYTHON) layout/own_rules.py build/gds/scct_core.gds --cell scct_core
+
 # Each configuration runs in turn; a FAIL or ERROR verdict stops make.
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
@@ -49,5 +53,5 @@ gds:
 layout_png: gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/scct_core_png.py
 
-layout_rules: gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/own_rules.py -rd gds=build/gds/scct_core.gds
+crossings: gds
+	$(PYTHON) benches/crossings.py
