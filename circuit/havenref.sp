@@ -8,8 +8,7 @@ xstart VDD VSS en_on ptat_mg ptat_cg ctat_mg ctat_cg startup
 xenable VDD VSS EN en_on en_off ptat_o1 ptat_cg ptat_mg ctat_o1 ctat_cg ctat_mg enable
 
 * ESTIMATED WIRE LOADS
-cw_ptat_mg ptat_mg VSS 40f
-cw_ctat_mg ctat_mg VSS 40f
+* The mirror gate buses lie inside the drawn core and come with its extraction.
 cw_ptat_r ptat_r VSS 20f
 cw_ctat_r ctat_r VSS 20f
 cw_ptat_v ptat_v VSS 10f
