@@ -14,5 +14,5 @@ def test_res_bank_matches_generator():
 
 def test_res_bank_unit_counts():
     text = (ROOT / "circuit/res_bank.sp").read_text()
-    for prefix, units in (("xr1_", 48), ("xr3_", 42), ("xr2_", 21)):
+    for prefix, units in (("xr1_", 57), ("xr3_", 95), ("xr2_", 42)):
         assert sum(1 for l in text.splitlines() if l.startswith(prefix)) == units
