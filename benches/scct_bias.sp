@@ -29,13 +29,15 @@ rsw swx sw 10k
 
 .control
 set num_threads=1
-save v(vref) i(viref) v(vdd) v(xdut.ptat_v) v(xdut.ptat_r) v(xdut.ctat_v) v(xdut.ctat_r) v(xdut.xcore.ptat_da) v(xdut.xcore.ptat_db) v(xdut.xcore.ptat_ga) v(xdut.xcore.ptat_gb) v(xdut.xcore.ptat_x1) v(xdut.xcore.ctat_top)
+save v(vref) i(viref) v(vdd) v(xdut.ptat_v) v(xdut.ptat_r) v(xdut.ctat_v) v(xdut.ctat_r) v(xdut.xcore.ptat_da) v(xdut.xcore.ptat_db) v(xdut.xcore.ptat_ga) v(xdut.xcore.ptat_gb) v(xdut.xcore.ptat_x1) v(xdut.xcore.ctat_top) v(xdut.ts2)
 tran 0.1u 250u
 meas tran vref_a avg v(vref) from=140u to=150u
 meas tran iref_a avg i(viref) from=140u to=150u
 meas tran vp1 avg v(xdut.ptat_v) from=140u to=150u
 meas tran vp2 avg v(xdut.ptat_v) from=240u to=250u
 meas tran vr1 avg v(xdut.ptat_r) from=140u to=150u
+meas tran ts2 avg v(xdut.ts2) from=140u to=150u
+meas tran vdd_a avg v(vdd) from=140u to=150u
 meas tran vpmax max v(xdut.ptat_v) from=130u to=150u
 meas tran vpmin min v(xdut.ptat_v) from=130u to=150u
 meas tran vc1 avg v(xdut.ctat_v) from=140u to=150u
@@ -82,6 +84,8 @@ let ctat_error = (vc1 - vr3) * 1000
 echo "ptat_loop_error_mv = $&ptat_error"
 let ripple = (vpmax - vpmin) * 1000
 echo "v_ptat_ripple_mv = $&ripple"
+let switch_drop = (vdd_a - ts2) * 1000
+echo "trim_switch_drop_mv = $&switch_drop"
 echo "ctat_loop_error_mv = $&ctat_error"
 echo "ctat_upper_vsd_mv = $&pc_vsd"
 .endc
