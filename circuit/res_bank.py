@@ -6,16 +6,16 @@ three ratios hold over process and each unit draws its own mismatch.
 Run from the project's root: python3 circuit/res_bank.py > circuit/res_bank.sp
 """
 
-UNIT = "rppd w=1u l=23u"
+UNIT = "rppd w=1u l=23u"  # about 6 kOhm: 1 um wide keeps the area small; 23 squares give a step of about 1 % in each ratio.
 
 # name, top node, units, reason
 CHAINS = [
     ("r1", "ptat_r", 57,
-     "R1 carries the PTAT resistor leg (two mirror units) at the NMOS SCCT output; it sets the PTAT loop current."),
+     "R1 carries the PTAT resistor leg (two mirror units) at V_PTAT; it sets the PTAT unit current near 0.25 uA."),
     ("r3", "ctat_r", 95,
-     "R3 carries the CTAT resistor leg (two mirror units) at V_CTAT; it sets the CTAT loop current."),
+     "R3 carries the CTAT resistor leg (two mirror units) at V_CTAT; against R1 it puts the flat point of VREF between codes 3 and 4 at tt."),
     ("r2", "VREF", 42,
-     "R2 carries the summed PTAT and CTAT VREF legs; it sets VREF near 0.5 V."),
+     "R2 carries the summed PTAT and CTAT VREF legs; it sets VREF near 0.507 V at tt, midway between slow_cold and fast_hot."),
 ]
 
 

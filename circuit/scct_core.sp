@@ -1,6 +1,6 @@
 .subckt scct_core VDD VSS ptat_mg ctat_mg ptat_v ctat_v ptat_r ctat_r ptat_tail ctat_tail VREF IREF ts0 ts1 ts2
 * Every PMOS is the 2u/8u mirror unit, or a string of units in series where a leg
-* needs a fraction of a unit. The unit runs near 0.3 uA in moderate inversion, so the
+* needs a fraction of a unit. The unit runs near 0.25 uA in moderate inversion, so the
 * tail legs keep a saturation voltage near 0.1 V, and its 16 um2 gives about 1 % current
 * mismatch. Narrow legs were dropped because the narrow-width effect moved their ratio
 * by up to 40 % across the corners; a string of n units is 1/n of a unit at every corner.
@@ -23,8 +23,10 @@ xmpb ptat_db ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 * NMOS SCCT GATE FOLLOWERS
 * Each SCCT gate is driven from its upper drain by a follower instead of a diode
 * connection. At ff and 100 C the gates sit only 20 to 130 mV above VSS and a diode
-* would leave the upper devices at about 2 U_T. Minimum length gives the follower its
-* highest threshold, so the upper drains sit 0.25 to 0.5 V above the gates.
+* would leave the upper devices at about 2 U_T. At 0.25 um the halo implant gives the
+* follower a threshold well above that of the stack, so every upper device keeps 0.16
+* to 0.6 V across drain and source. A 0.13 um follower lifted the feed nodes so far
+* that the feed PMOS left saturation at slow_cold and 1.0 V.
 xnfa VDD ptat_da ptat_ga VSS sg13_lv_nmos w=0.5u l=0.25u
 xnfb VDD ptat_db ptat_gb VSS sg13_lv_nmos w=0.5u l=0.25u
 * Follower loads: a stack unit at the lower gate, and a quarter-width device at the
@@ -43,9 +45,10 @@ xcdb ptat_db VSS cap_cmim w=20u l=20u
 
 * NMOS SCCT STACK
 * Unit 16u/8u in two fingers. Upper devices are ten units, so each pair has a ratio
-* of 10, and the lower pair carries both feeds. The lower devices sit near the top of
-* weak inversion: V_PTAT moves about 6 mV for twice the current, and a wider unit
-* would lower that further but bends V_PTAT concave against temperature.
+* of 10, and the lower pair carries both feeds. One length for every device keeps the
+* threshold out of the ratio. The lower devices sit near the top of weak inversion:
+* V_PTAT moves 9 to 20 mV for twice the current, and a wider unit would lower that
+* further but bends V_PTAT concave against temperature.
 xna1 ptat_x1 ptat_ga VSS VSS sg13_lv_nmos w=16u l=8u ng=2
 xna2_0 ptat_da ptat_ga ptat_x1 VSS sg13_lv_nmos w=16u l=8u ng=2
 xna2_1 ptat_da ptat_ga ptat_x1 VSS sg13_lv_nmos w=16u l=8u ng=2
@@ -75,7 +78,7 @@ xmpc ctat_top ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 
 * PMOS SCCT
 * Own n-well tied to ctat_top; the output is the middle node. A ratio of 20 at 1 um
-* puts V_CTAT near 0.28 V at tt, at most 0.35 V at slow_cold for the OTA headroom.
+* puts V_CTAT near 0.28 V at tt and 0.36 V at slow_cold, inside the CTAT OTA headroom.
 xpc1 ctat_v VSS ctat_top ctat_top sg13_lv_pmos w=2u l=1u
 xpc2 VSS VSS ctat_v ctat_top sg13_lv_pmos w=40u l=1u ng=4
 
