@@ -139,8 +139,10 @@ def measure(loop, top, folder, header, netlist, vdd):
     path = folder / f"{loop}.sp"
     path.write_text(deck(loop, net, copy.resolve(), header, netlist, vdd))
 
+    # Line-buffered, so that a note on stderr (gmin stepping in the AC operating point)
+    # cannot land inside a printed figure.
     with open(folder / f"{loop}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log = (folder / f"{loop}.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", log):
         raise Failure(f"ngspice failed on the {loop} loop, see {folder / (loop + '.log')}")
