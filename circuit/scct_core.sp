@@ -1,9 +1,10 @@
 .subckt scct_core VDD VSS ptat_mg ctat_mg ptat_v ctat_v ptat_r ctat_r ptat_tail ctat_tail VREF IREF ts0 ts1 ts2
-* Every PMOS is the 2u/8u mirror unit, or a string of units in series where a leg
+* Every mirror PMOS is the 2u/8u unit, or a string of units in series where a leg
 * needs a fraction of a unit. The unit runs near 0.25 uA in moderate inversion, so the
 * tail legs keep a saturation voltage near 0.1 V, and its 16 um2 gives about 1 % current
-* mismatch. Narrow legs were dropped because the narrow-width effect moved their ratio
-* by up to 40 % across the corners; a string of n units is 1/n of a unit at every corner.
+* mismatch. Narrow legs were dropped because the narrow-width effect moved a 0.15 um
+* leg from -10 to +80 % of its ratio across the corners, while a string of n units
+* stays within 1.5 % of 1/n.
 
 * PTAT MASTER
 xmpm0 ptat_mg ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
