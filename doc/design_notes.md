@@ -37,3 +37,42 @@ The `tempco` deck wrote the data of every trim code under the same file name, so
 ## Line regulation ignored the corner supply
 
 `signoff run` stopped the line_regulation row because the `line_reg` deck never used the corner's supply, which the row sets. The deck swept 1.0 to 1.32 V from the start. It now settles at the corner's supply first, prints VREF there, then steps through the sweep.
+
+## Upper SCCT devices out of saturation
+
+At ff and 100 C the diode-connected upper devices of the NMOS SCCT stack kept only 62 to 77 mV across drain and source (`scct_bias` at fast_hot, 52 to 66 mV at ff with wcs resistors), about 2 U_T, so V_PTAT bent and the VREF TC reached 146 ppm/C at fast_hot. V_PTAT also moved 42 to 105 mV for twice the loop current, because the 2u/8u lower devices ran in moderate inversion. A diode connection gives the upper device a drain-source voltage equal to its own gate-source voltage, which is 20 to 80 mV for a long lv NMOS in weak inversion at ff and 100 C. Widening the lower devices four to eight times with the ratio kept made it worse (6 to 40 mV), so no sizing of the diode-connected stack could work. The 1 um upper and 8 um lower devices also differed in threshold by about 90 mV, which added a corner-dependent term to V_PTAT.
+
+Every SCCT device is now the same 16u/8u two-finger unit, the upper devices are ten units, and each SCCT gate is driven from its upper drain by an NMOS follower (0.5u/0.25u) with a diode load. `scct_bias` now reads an upper drain-source voltage of 417, 593 and 185 mV at tt, slow_cold and fast_hot (162 mV at ff with wcs resistors), and V_PTAT moves 9 to 20 mV for twice the current. On the way:
+- A replica diode that set the gates with the upper drains at VDD moved V_PTAT by 3.5 to 5 mV over the supply range.
+- Followers loaded by a replica of the stack current starved at ff and 100 C (upper V_DS 9 to 30 mV).
+- A 0.3u/0.13u follower lifted the feed nodes until the feed PMOS left saturation at slow_cold, which cut PSR to 25.2 dB.
+- 16u/2u units bent V_PTAT concave (VREF TC floor near 97 ppm/C at tt); 16u/8u units bend it least.
+
+## Follower loop rang at ff and 100 C
+
+With the followers in place `power_up` at ff, 100 C showed the feed node swinging between 0.18 and 0.37 V and V_PTAT by 40 mV, while VREF stayed steady only because R2 and 10 pF filtered it. The follower, the SCCT gate (about 1500 um2 of gate) and the stack form a local loop whose pole at the feed node was too light. Two NMOS gate capacitors cured it but stopped the EN-cycle transient at fast_hot and -20 C on a timestep error. A 20u by 20u cap_cmim (about 0.6 pF) now sits on each feed node. The loop already held with 40 fF.
+
+## Narrow trim legs
+
+The 0.15 um IREF trim legs carried 0.068 to 0.137 of a unit across the corners and temperatures (0.075 designed), and the 0.3 um VREF legs 0.166 to 0.220 (0.15 designed), because of the narrow-width effect. Every fractional and trim leg is now a series string of 2u/8u units: a string of eight carries 0.1248 to 0.1268 of a unit. The VREF LSB is a string of six and the IREF LSB a string of twelve. The 0.3u/0.3u trim switches dropped 3.0 to 3.7 mV under bit 2, about 6 % of that bit's current, and are now 1u/0.3u (1.0 to 1.3 mV).
+
+## Resistor unit too coarse to centre VREF
+
+With 46 um rppd units (about 12 kOhm) one unit of R2 moved VREF by 4.8 %, too coarse to centre VREF between slow_cold and fast_hot while IREF stays within 0.95 to 1.05 uA at tt. The unit is now 1u by 23u (about 6 kOhm), with R1, R3 and R2 of 57, 95 and 42 units.
+
+## Gmin note inside a printed figure
+
+`stability` at fast_hot failed with "could not convert string to float: '9.995928282Note:'". The AC operating point needed gmin stepping, and the note on stderr landed inside a printed figure. The stability decks now run with line-buffered output.
+
+## VREF at the resistor crossings
+
+Once V_PTAT no longer followed the loop current, VREF followed the PMOS threshold through V_CTAT. A stand-alone PMOS SCCT moves V_CTAT by +47 and -49 mV at ss and ff at 27 C, at any length from 0.5 to 8 um. V_CTAT also follows the log of its PTAT feed current, so VREF moves about 14 mV between bcs and wcs resistors at ff and 100 C (31 mV in the first cut). The first cut met main_vref at the sign-off corners partly because its current-dependent V_PTAT rose with the bcs resistors that fast_hot pairs with ff devices. We made three attempts to narrow the spread, each measured with `power_up` on a copy of the configuration with the crossing corners:
+- Upper SCCT devices at 4 um against 8 um lower devices, for a threshold term that rises at ff: the spread was unchanged once the TC was rebalanced.
+- The flat point at a lower code: the ratio of VREF between the sign-off corners fell from 1.216 to 1.199, but the trim then loses its centre.
+- A wider or narrower upper PMOS SCCT device: the relative spread of V_CTAT stayed at 7.3 to 7.8 %.
+
+VREF reads 0.4440 V at ff with wcs resistors at 100 C and 1.32 V, 0.4427 V there at 1.0 V, and 0.5514 V at ss with bcs resistors at -20 C. The span from the lowest to the highest crossing is a ratio of 1.242, against 1.222 for the window of 0.45 to 0.55 V, so no centring meets both ends. IREF spans 0.790 to 1.225 uA, a ratio of 1.55 against 1.5. A CTAT term with less threshold spread, or a process-tracking term in V_PTAT, is needed. The rows stay listed as misses.
+
+## Curvature floor of the VREF TC
+
+At the best code VREF is bowed (curvature -1.19e-6 V/K2 at tt), which sets a box TC floor of about 70 ppm/C. Almost all of it comes from V_CTAT (-1.11e-6 V/K2), and it did not move with the PMOS SCCT size, its feed (0.5 to 2 units) or its length (0.5 to 4 um). The 60 ppm/C stretch at tt therefore needs a curvature term and is missed (78.1 ppm/C at code 3).
