@@ -20,18 +20,72 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
-save v(vref) i(vdd) i(viref) v(xdut.ptat_o1) v(xdut.ctat_o1) v(xdut.ptat_tail) v(xdut.ctat_tail) v(xdut.xota_ptat.d1) v(xdut.xota_ctat.d1) v(xdut.ptat_v) v(xdut.ctat_v) v(xdut.ptat_r) v(xdut.ctat_r) v(vdd)
+save v(vref) i(vdd) i(viref) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb) v(xdut.ptat_o1) v(xdut.ctat_o1) v(xdut.ptat_tail) v(xdut.ctat_tail) v(xdut.xota_ptat.d1) v(xdut.xota_ctat.d1) v(xdut.ptat_v) v(xdut.ctat_v)
 tran 0.1u 200u
+
+* INJECTOR GATES BELOW VDD
+let ptat_drive = v(vdd) - v(xdut.xstart.ptat_injb)
+let ctat_drive = v(vdd) - v(xdut.xstart.ctat_injb)
+
+* Failing values first, because a meas that fails leaves its vector as it was.
+let vref_ramp = 0
+let vref_v = 0
+let iref_ramp = 0
+let iref_a = 0
+let idd_a = 0
+let vref_pp_ramp = 1
+let vref_pp_cycle = 1
+let ptat_drive_ramp = 1
+let ctat_drive_ramp = 1
+let ptat_drive_cycle = 1
+let ctat_drive_cycle = 1
+
+* AFTER THE SUPPLY RAMP
 meas tran vref_ramp avg v(vref) from=90u to=100u
 meas tran iref_ramp avg i(viref) from=90u to=100u
+meas tran vref_pp_ramp pp v(vref) from=90u to=100u
+meas tran ptat_drive_ramp max ptat_drive from=90u to=100u
+meas tran ctat_drive_ramp max ctat_drive from=90u to=100u
+
+* AFTER THE EN CYCLE
 meas tran vref_v avg v(vref) from=190u to=200u
 meas tran iref_a avg i(viref) from=190u to=200u
 meas tran idd_a avg i(vdd) from=190u to=200u
+meas tran vref_pp_cycle pp v(vref) from=190u to=200u
+meas tran ptat_drive_cycle max ptat_drive from=190u to=200u
+meas tran ctat_drive_cycle max ctat_drive from=190u to=200u
+
 let iref_ua = iref_a * 1e6
 let idd_ua = -idd_a * 1e6
-let ok_ramp = (vref_ramp gt 0.3) * (vref_ramp lt 0.7) * (iref_ramp gt 0.3e-6) * (iref_ramp lt 3e-6)
-let ok_cycle = (vref_v gt 0.3) * (vref_v lt 0.7) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
-let started = ok_ramp * ok_cycle
+let vref_pp_mv = 1000 * vref_pp_cycle
+let vref_pp_ramp_mv = 1000 * vref_pp_ramp
+let ramp_cycle_mv = 1000 * abs(vref_v - vref_ramp)
+let injector_drive_v = max(max(ptat_drive_ramp, ctat_drive_ramp), max(ptat_drive_cycle, ctat_drive_cycle))
+
+* STARTED
+* An injector counts as off with its gate within 0.1 V of VDD. Each state must hold the
+* main_vref window and a still VREF, and IREF must run, and the two states must agree.
+let off_ramp = (ptat_drive_ramp lt 0.1) * (ctat_drive_ramp lt 0.1)
+let off_cycle = (ptat_drive_cycle lt 0.1) * (ctat_drive_cycle lt 0.1)
+let injectors_off = off_ramp * off_cycle
+let ok_ramp = off_ramp * (vref_ramp ge 0.45) * (vref_ramp le 0.55) * (vref_pp_ramp lt 1e-3) * (iref_ramp gt 0.3e-6) * (iref_ramp lt 3e-6)
+let ok_cycle = off_cycle * (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp_cycle lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
+let agree = ramp_cycle_mv le 2
+let started = ok_ramp * ok_cycle * agree
+echo "vref_v = $&vref_v"
+echo "iref_ua = $&iref_ua"
+echo "idd_ua = $&idd_ua"
+echo "started = $&started"
+echo "started_ramp = $&ok_ramp"
+echo "started_cycle = $&ok_cycle"
+echo "injectors_off = $&injectors_off"
+echo "injector_drive_v = $&injector_drive_v"
+echo "vref_ramp_v = $&vref_ramp"
+echo "vref_pp_mv = $&vref_pp_mv"
+echo "vref_pp_ramp_mv = $&vref_pp_ramp_mv"
+echo "ramp_cycle_mv = $&ramp_cycle_mv"
+
+* OPERATING POINTS OF THE LOOPS
 meas tran ptat_ota_out find v(xdut.ptat_o1) at=199u
 meas tran ctat_ota_out find v(xdut.ctat_o1) at=199u
 meas tran vdd_end find v(vdd) at=199u
@@ -47,12 +101,6 @@ let ptat_in_vsd = ptat_tail_node - ptat_ota_out
 let ctat_in_vsd = ctat_tail_node - ctat_ota_out
 let ptat_ind_vsd = ptat_tail_node - ptat_d1
 let ctat_ind_vsd = ctat_tail_node - ctat_d1
-echo "vref_v = $&vref_v"
-echo "iref_ua = $&iref_ua"
-echo "idd_ua = $&idd_ua"
-echo "started = $&started"
-echo "started_ramp = $&ok_ramp"
-echo "started_cycle = $&ok_cycle"
 echo "ptat_ota_out_v = $&ptat_ota_out"
 echo "ctat_ota_out_v = $&ctat_ota_out"
 echo "ptat_tail_vsd_v = $&ptat_tail_vsd"

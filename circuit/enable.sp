@@ -2,12 +2,26 @@
 * Devices that are off while EN is low are long stacks, and devices whose gates sit at VDD
 * then are small, because at ff and 100 C both the channel and the gate oxide leak nanoamperes.
 
+* EN SCHMITT INPUT
+* Trips up at 0.51 to 0.59 VDD and down at 0.37 to 0.42 VDD over the corners. The pull-up
+* pair is twice as wide as the pull-down pair to centre the band, and the 2u feedback
+* devices set its width.
+xsp1 sp1 EN VDD VDD sg13_lv_pmos w=0.6u l=1u
+xsp2 en_in EN sp1 VDD sg13_lv_pmos w=0.6u l=1u
+xsn2 en_in EN sn1 VSS sg13_lv_nmos w=0.3u l=1u
+xsn1 sn1 EN VSS VSS sg13_lv_nmos w=0.3u l=1u
+xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=2u
+xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
+
 * EN BUFFER
-xb1na en_off EN b1s VSS sg13_lv_nmos w=0.3u l=4u
-xb1nb b1s EN VSS VSS sg13_lv_nmos w=0.3u l=4u
-xb1p en_off EN VDD VDD sg13_lv_pmos w=0.3u l=1u
-xb2n en_on en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xb2p en_on en_off VDD VDD sg13_lv_pmos w=0.6u l=2u
+* Two full-swing inverters drive the switches and clamps, so nothing is half on while EN
+* sits inside the Schmitt band. The off device of each is a long stack.
+xb1n en_on en_in VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xb1pa en_on en_in b1p VDD sg13_lv_pmos w=0.6u l=2u
+xb1pb b1p en_in VDD VDD sg13_lv_pmos w=0.6u l=2u
+xb2na en_off en_on b2s VSS sg13_lv_nmos w=0.3u l=4u
+xb2nb b2s en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
+xb2p en_off en_on VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * PTAT LOOP SWITCH AND CLAMPS
 xspn ptat_o1 en_on ptat_cg VSS sg13_lv_nmos w=0.5u l=0.5u

@@ -4,7 +4,7 @@ xota_ptat ptat_mg ptat_cg ptat_o1 ptat_v ptat_r ptat_tail en_on VSS ota
 xota_ctat ctat_mg ctat_cg ctat_o1 ctat_v ctat_r ctat_tail en_on VSS ota
 xres ptat_r ctat_r VREF VSS res_bank
 xtrim VDD VSS TRIM0 TRIM1 TRIM2 ts0 ts1 ts2 trim
-xstart VDD VSS en_on ptat_mg ptat_cg ctat_mg ctat_cg startup
+xstart VDD VSS en_on en_off ptat_mg ptat_cg ctat_mg ctat_cg startup
 xenable VDD VSS EN en_on en_off ptat_o1 ptat_cg ptat_mg ctat_o1 ctat_cg ctat_mg enable
 
 * ESTIMATED WIRE LOADS
@@ -19,4 +19,5 @@ cw_ctat_cg ctat_cg VSS 10f
 cw_vref VREF VSS 30f
 cw_iref IREF VSS 20f
 cw_en en_on VSS 20f
+cw_en_pin EN VSS 20f
 .ends havenref
