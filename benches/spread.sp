@@ -21,21 +21,44 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
-save v(vref) i(viref) i(vdd) v(xdut.ptat_mg) v(xdut.ctat_mg)
+save v(vref) i(viref) i(vdd) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
 tran 50n 70u
+
+* INJECTOR GATES BELOW VDD
+let ptat_drive = v(vdd) - v(xdut.xstart.ptat_injb)
+let ctat_drive = v(vdd) - v(xdut.xstart.ctat_injb)
+
+* Failing values first, because a meas that fails leaves its vector as it was.
+let vref_off = 1
+let vref_v = 0
+let iref_a = 0
+let idd_a = 0
+let vref_pp = 1
+let ptat_drive_max = 1
+let ctat_drive_max = 1
 meas tran vref_off avg v(vref) from=3u to=5u
 meas tran vref_v avg v(vref) from=65u to=70u
 meas tran iref_a avg i(viref) from=65u to=70u
 meas tran idd_a avg i(vdd) from=65u to=70u
+meas tran vref_pp pp v(vref) from=60u to=70u
+meas tran ptat_drive_max max ptat_drive from=60u to=70u
+meas tran ctat_drive_max max ctat_drive from=60u to=70u
 let iref_ua = iref_a * 1e6
 let idd_ua = -idd_a * 1e6
-* Started: off before EN rises, and both outputs in their running windows after it.
+let vref_pp_mv = 1000 * vref_pp
+
+* STARTED
+* Off before EN rises. After it, both injectors off (gate within 0.1 V of VDD), VREF still
+* and inside the main_vref window, and IREF running, over the last 10 us.
 let was_off = vref_off lt 0.05
-let runs = (vref_v gt 0.3) * (vref_v lt 0.7) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
-let started = was_off * runs
+let injectors_off = (ptat_drive_max lt 0.1) * (ctat_drive_max lt 0.1)
+let runs = (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
+let started = was_off * injectors_off * runs
 echo "vref_off_v = $&vref_off"
 echo "iref_ua = $&iref_ua"
 echo "idd_ua = $&idd_ua"
 echo "started = $&started"
+echo "injectors_off = $&injectors_off"
+echo "vref_pp_mv = $&vref_pp_mv"
 .endc
 .end

@@ -2,15 +2,19 @@
 * Devices that are off while EN is low are long stacks, and devices whose gates sit at VDD
 * then are small, because at ff and 100 C both the channel and the gate oxide leak nanoamperes.
 
+* EN FILTER
+xrf EN en_f VSS rppd w=0.5u l=50u
+xcf en_f VSS cap_cmim w=5u l=5u
+
 * EN SCHMITT INPUT
 * Trips up at 0.51 to 0.59 VDD and down at 0.37 to 0.42 VDD over the corners. The pull-up
 * pair is twice as wide as the pull-down pair to centre the band, and the 2u feedback
 * devices set its width.
-xsp1 sp1 EN VDD VDD sg13_lv_pmos w=0.6u l=1u
-xsp2 en_in EN sp1 VDD sg13_lv_pmos w=0.6u l=1u
-xsn2 en_in EN sn1 VSS sg13_lv_nmos w=0.3u l=1u
-xsn1 sn1 EN VSS VSS sg13_lv_nmos w=0.3u l=1u
-xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=2u
+xsp1 sp1 en_f VDD VDD sg13_lv_pmos w=0.6u l=1u
+xsp2 en_in en_f sp1 VDD sg13_lv_pmos w=0.6u l=1u
+xsn2 en_in en_f sn1 VSS sg13_lv_nmos w=0.3u l=1u
+xsn1 sn1 en_f VSS VSS sg13_lv_nmos w=0.3u l=3u
+xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=6u
 xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 
 * EN BUFFER

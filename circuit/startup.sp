@@ -1,32 +1,33 @@
 .subckt startup VDD VSS en_on en_off ptat_mg ptat_cg ctat_mg ctat_cg
 * SINK BIAS
-xbt0 bias_t1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u
-xbt1 bias_t2 VSS bias_t1 VDD sg13_lv_pmos w=0.15u l=10u
-xbt2 bias_t3 VSS bias_t2 VDD sg13_lv_pmos w=0.15u l=10u
-xbt3 bias_t4 VSS bias_t3 VDD sg13_lv_pmos w=0.15u l=10u
-xbt4 bias_t5 VSS bias_t4 VDD sg13_lv_pmos w=0.15u l=10u
-xbt5 bias_t6 VSS bias_t5 VDD sg13_lv_pmos w=0.15u l=10u
-xbt6 bias_t7 VSS bias_t6 VDD sg13_lv_pmos w=0.15u l=10u
-xbt7 bias_t8 VSS bias_t7 VDD sg13_lv_pmos w=0.15u l=10u
-xbt8 bias_t9 VSS bias_t8 VDD sg13_lv_pmos w=0.15u l=10u
-xbt9 bias_t10 VSS bias_t9 VDD sg13_lv_pmos w=0.15u l=10u
-xbt10 bias_t11 VSS bias_t10 VDD sg13_lv_pmos w=0.15u l=10u
-xbt11 bias_t12 VSS bias_t11 VDD sg13_lv_pmos w=0.15u l=10u
-xbt12 bias_t13 VSS bias_t12 VDD sg13_lv_pmos w=0.15u l=10u
-xbt13 bias_t14 VSS bias_t13 VDD sg13_lv_pmos w=0.15u l=10u
-xbt14 bias_t15 VSS bias_t14 VDD sg13_lv_pmos w=0.15u l=10u
-xbt15 bias_t16 VSS bias_t15 VDD sg13_lv_pmos w=0.15u l=10u
-xbt16 bias_t17 VSS bias_t16 VDD sg13_lv_pmos w=0.15u l=10u
-xbt17 bias_t18 VSS bias_t17 VDD sg13_lv_pmos w=0.15u l=10u
-xbt18 bias_t19 VSS bias_t18 VDD sg13_lv_pmos w=0.15u l=10u
-xbt19 bias_t20 VSS bias_t19 VDD sg13_lv_pmos w=0.15u l=10u
-xbt20 bias_t21 VSS bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
-xbt21 bias_t22 VSS bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
-xbt22 bias_t23 VSS bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
-xbt23 bias_t24 VSS bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
+xbt0 bias_t1 en_off VDD VDD sg13_lv_pmos w=0.15u l=10u
+xbt1 bias_t2 en_off bias_t1 VDD sg13_lv_pmos w=0.15u l=10u
+xbt2 bias_t3 en_off bias_t2 VDD sg13_lv_pmos w=0.15u l=10u
+xbt3 bias_t4 en_off bias_t3 VDD sg13_lv_pmos w=0.15u l=10u
+xbt4 bias_t5 en_off bias_t4 VDD sg13_lv_pmos w=0.15u l=10u
+xbt5 bias_t6 en_off bias_t5 VDD sg13_lv_pmos w=0.15u l=10u
+xbt6 bias_t7 en_off bias_t6 VDD sg13_lv_pmos w=0.15u l=10u
+xbt7 bias_t8 en_off bias_t7 VDD sg13_lv_pmos w=0.15u l=10u
+xbt8 bias_t9 en_off bias_t8 VDD sg13_lv_pmos w=0.15u l=10u
+xbt9 bias_t10 en_off bias_t9 VDD sg13_lv_pmos w=0.15u l=10u
+xbt10 bias_t11 en_off bias_t10 VDD sg13_lv_pmos w=0.15u l=10u
+xbt11 bias_t12 en_off bias_t11 VDD sg13_lv_pmos w=0.15u l=10u
+xbt12 bias_t13 en_off bias_t12 VDD sg13_lv_pmos w=0.15u l=10u
+xbt13 bias_t14 en_off bias_t13 VDD sg13_lv_pmos w=0.15u l=10u
+xbt14 bias_t15 en_off bias_t14 VDD sg13_lv_pmos w=0.15u l=10u
+xbt15 bias_t16 en_off bias_t15 VDD sg13_lv_pmos w=0.15u l=10u
+xbt16 bias_t17 en_off bias_t16 VDD sg13_lv_pmos w=0.15u l=10u
+xbt17 bias_t18 en_off bias_t17 VDD sg13_lv_pmos w=0.15u l=10u
+xbt18 bias_t19 en_off bias_t18 VDD sg13_lv_pmos w=0.15u l=10u
+xbt19 bias_t20 en_off bias_t19 VDD sg13_lv_pmos w=0.15u l=10u
+xbt20 bias_t21 en_off bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
+xbt21 bias_t22 en_off bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
+xbt22 bias_t23 en_off bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
+xbt23 bias_t24 en_off bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
 xbts bias_t24 en_on bias VSS sg13_lv_nmos w=0.3u l=2u
 xbd0 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xbd1 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
+xbd2 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 
 * PTAT SENSE
 xpse ptat_sn ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
@@ -35,15 +36,15 @@ xpse ptat_sn ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xpklo ptat_sn bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xpkhi ptat_sn bias ptat_kx VSS sg13_lv_nmos w=0.3u l=2u
 xpkx ptat_kx ptat_need VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xpra ptat_sn VSS ptat_rx VSS sg13_lv_nmos w=4u l=2u
-xprb ptat_rx VSS VSS VSS sg13_lv_nmos w=4u l=2u
 
 * PTAT DECISION
 xphold ptat_sn en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xpin ptat_need ptat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
+xpina ptat_need ptat_sn ptat_ix VSS sg13_lv_nmos w=0.3u l=4u
+xpinb ptat_ix ptat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
 xpip ptat_need ptat_sn VDD VDD sg13_lv_pmos w=0.6u l=1u
 xpna ptat_injb ptat_need ptat_nx VSS sg13_lv_nmos w=0.3u l=4u
-xpnb ptat_nx en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
+xpnb ptat_nx en_on ptat_ny VSS sg13_lv_nmos w=0.3u l=4u
+xpnc ptat_ny en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
 xppa ptat_injb ptat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xppb ptat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
@@ -57,15 +58,15 @@ xcse ctat_sn ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xcklo ctat_sn bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xckhi ctat_sn bias ctat_kx VSS sg13_lv_nmos w=0.3u l=2u
 xckx ctat_kx ctat_need VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xcra ctat_sn VSS ctat_rx VSS sg13_lv_nmos w=4u l=2u
-xcrb ctat_rx VSS VSS VSS sg13_lv_nmos w=4u l=2u
 
 * CTAT DECISION
 xchold ctat_sn en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xcin ctat_need ctat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
+xcina ctat_need ctat_sn ctat_ix VSS sg13_lv_nmos w=0.3u l=4u
+xcinb ctat_ix ctat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
 xcip ctat_need ctat_sn VDD VDD sg13_lv_pmos w=0.6u l=1u
 xcna ctat_injb ctat_need ctat_nx VSS sg13_lv_nmos w=0.3u l=4u
-xcnb ctat_nx en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
+xcnb ctat_nx en_on ctat_ny VSS sg13_lv_nmos w=0.3u l=4u
+xcnc ctat_ny en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
 xcpa ctat_injb ctat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xcpb ctat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 

@@ -1,0 +1,50 @@
+havenref with EN held between the rails
+.include $ROOT/circuit/havenref.sp
+.option method=gear reltol=1e-4
+
+* EN AT 0.7 VDD, THEN VDD, THEN STEPS DOWN TO 0.3 VDD AND BACK
+vdd vdd 0 {vdd}
+ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd}
++ 120u {vdd} 120.1u {0.7*vdd} 140u {0.7*vdd} 140.1u {0.6*vdd} 160u {0.6*vdd} 160.1u {0.5*vdd}
++ 180u {0.5*vdd} 180.1u {0.4*vdd} 200u {0.4*vdd} 200.1u {0.3*vdd} 220u {0.3*vdd} 220.1u {0.4*vdd}
++ 240u {0.4*vdd} 240.1u {0.5*vdd} 260u {0.5*vdd} 260.1u {0.6*vdd} 280u {0.6*vdd} 280.1u {0.7*vdd})
+ren enx en 10k
+rt2 t2 vdd 10k
+rt1 t1 0 10k
+rt0 t0 0 10k
+
+* LOADS
+cref vref 0 10p
+viref iref irefx 0
+vload irefx 0 0.6
+
+xdut vdd 0 en t0 t1 t2 vref iref havenref
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(en) v(vdd) i(viref) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
+tran 50n 340u
+
+* Failing values first, because a meas that fails leaves its vector as it was.
+let vref_low = 0
+let vref_high = 1
+let iref_high = 0
+meas tran vref_low avg v(vref) from=50u to=60u
+meas tran vref_high avg v(vref) from=110u to=120u
+meas tran iref_high avg i(viref) from=110u to=120u
+
+* A circuit that does not run with EN at VDD gets the failing shift.
+let running = (vref_high gt 0.3) * (vref_high lt 0.7) * (iref_high gt 0.3e-6) * (iref_high lt 3e-6)
+let vref_shift_mv = 1000 * abs(vref_low - vref_high)
+if running = 0
+  let vref_shift_mv = 1000
+end
+echo "vref_en_low_v = $&vref_low"
+echo "vref_en_high_v = $&vref_high"
+echo "vref_shift_mv = $&vref_shift_mv"
+echo "running = $&running"
+wrdata en_level.dat v(en) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
+.endc
+.end
