@@ -2,12 +2,10 @@ havenref with EN held between the rails
 .include $ROOT/circuit/havenref.sp
 .option method=gear reltol=1e-4
 
-* EN AT 0.7 VDD, THEN VDD, THEN STEPS DOWN TO 0.3 VDD AND BACK
+* EN AT 0.7 VDD, THEN VDD, THEN A SLOW RAMP DOWN TO 0.3 VDD AND BACK UP TO 0.7 VDD
 vdd vdd 0 {vdd}
-ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd}
-+ 120u {vdd} 120.1u {0.7*vdd} 140u {0.7*vdd} 140.1u {0.6*vdd} 160u {0.6*vdd} 160.1u {0.5*vdd}
-+ 180u {0.5*vdd} 180.1u {0.4*vdd} 200u {0.4*vdd} 200.1u {0.3*vdd} 220u {0.3*vdd} 220.1u {0.4*vdd}
-+ 240u {0.4*vdd} 240.1u {0.5*vdd} 260u {0.5*vdd} 260.1u {0.6*vdd} 280u {0.6*vdd} 280.1u {0.7*vdd})
+ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd} 120u {vdd} 120.1u {0.7*vdd}
++ 220u {0.3*vdd} 320u {0.7*vdd})
 ren enx en 10k
 rt2 t2 vdd 10k
 rt1 t1 0 10k

@@ -11,16 +11,20 @@ from meas import wrdata
 
 FAILED_US = 1000  # stands for an injector that never releases
 ON_DRIVE = 0.1  # V of gate drive below VDD that counts as an injector on
+BRIDGE = 10e-6  # s; pulses closer than this count as one, so a relaxation oscillation counts whole
 COLUMNS = ("v(vdd)", "v(xdut.xstart.ptat_injb)", "v(xdut.xstart.ctat_injb)")
 
 
-def longest_on(time, on):
-    # Each run of samples with the injector on is timed from its first to its last sample.
-    longest = 0.0
+def pulses(time, on):
     edges = np.flatnonzero(np.diff(np.concatenate(([0], on.astype(int), [0]))))
+    found = []
     for first, after in zip(edges[::2], edges[1::2]):
-        longest = max(longest, time[after - 1] - time[first])
-    return longest, len(edges) // 2
+        start, end = time[first], time[after - 1]
+        if found and start - found[-1][1] < BRIDGE:
+            found[-1][1] = end
+        else:
+            found.append([start, end])
+    return found
 
 
 def main():
@@ -33,16 +37,17 @@ def main():
     time = next(iter(data.values()))
     supply = data["v(vdd)"]
 
-    longest_us = 0.0
+    on_us = 0.0
     fires = 0
     for name in COLUMNS[1:]:
         on = supply - data[name] > ON_DRIVE
-        longest, count = longest_on(time, on)
-        longest_us = max(longest_us, longest * 1e6)
-        fires += count
+        found = pulses(time, on)
+        fires += len(found)
+        if found:
+            on_us = max(on_us, max(end - start for start, end in found) * 1e6)
         if on[-1]:
-            longest_us = FAILED_US
-    print(f"injector_on_us = {longest_us:.6g}")
+            on_us = FAILED_US
+    print(f"injector_on_us = {on_us:.6g}")
     print(f"injector_fires = {fires}")
     return 0
 
