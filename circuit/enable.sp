@@ -3,13 +3,15 @@
 * then are small, because at ff and 100 C both the channel and the gate oxide leak nanoamperes.
 
 * EN FILTER
+* About 1 ns. Without it the Schmitt gates hang on the pin alone, and the transient stalls on
+* the EN edge at ss and ff, -20 C.
 xrf EN en_f VSS rppd w=0.5u l=50u
 xcf en_f VSS cap_cmim w=5u l=5u
 
 * EN SCHMITT INPUT
-* Trips up at 0.51 to 0.59 VDD and down at 0.37 to 0.42 VDD over the corners. The pull-up
-* pair is twice as wide as the pull-down pair to centre the band, and the 2u feedback
-* devices set its width.
+* Trips up at 0.52 to 0.59 VDD and down at 0.38 to 0.45 VDD over the corners. The pull-up
+* pair is twice as wide as the pull-down pair to centre the band, and the feedback devices set
+* its width. The 3u lower NMOS leaks little with EN low, against the 6u NMOS feedback device.
 xsp1 sp1 en_f VDD VDD sg13_lv_pmos w=0.6u l=1u
 xsp2 en_in en_f sp1 VDD sg13_lv_pmos w=0.6u l=1u
 xsn2 en_in en_f sn1 VSS sg13_lv_nmos w=0.3u l=1u
@@ -18,8 +20,9 @@ xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=6u
 xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 
 * EN BUFFER
-* Two full-swing inverters drive the switches and clamps, so nothing is half on while EN
-* sits inside the Schmitt band. The off device of each is a long stack.
+* Two full-swing inverters drive the switches and clamps, so nothing is half on while EN sits
+* inside the Schmitt band. The device of each that is off with EN low is a long stack, and
+* the one that is on then is small.
 xb1n en_on en_in VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xb1pa en_on en_in b1p VDD sg13_lv_pmos w=0.6u l=2u
 xb1pb b1p en_in VDD VDD sg13_lv_pmos w=0.6u l=2u
@@ -28,6 +31,7 @@ xb2nb b2s en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
 xb2p en_off en_on VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * PTAT LOOP SWITCH AND CLAMPS
+* Short switches add little to the stage gate, and the clamps only hold nodes at the rails.
 xspn ptat_o1 en_on ptat_cg VSS sg13_lv_nmos w=0.5u l=0.5u
 xspp ptat_o1 en_off ptat_cg VDD sg13_lv_pmos w=0.5u l=0.5u
 xcpn ptat_cg en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u

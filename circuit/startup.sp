@@ -1,5 +1,13 @@
 .subckt startup VDD VSS en_on en_off ptat_mg ptat_cg ctat_mg ctat_cg
+* Each loop has its own injector, which charges the NMOS stage gate while a copy of the
+* master current is below a sink. The sink is mirrored from a PMOS stack, so it follows
+* neither NMOS speed nor NMOS gate drive, and it doubles while the injector fires. The copy
+* of a running loop is at least 3.8 times both sinks at every corner checked, and one sink is
+* at least 2.6 times the copy of a dead loop.
+
 * SINK BIAS
+* About 24 nA at tt, 10 nA at ss, 1.0 V and 100 C, 41 nA at ff, 1.32 V and -20 C. The
+* minimum width and the longest length of the kit keep the stack short.
 xbt0 bias_t1 en_off VDD VDD sg13_lv_pmos w=0.15u l=10u
 xbt1 bias_t2 en_off bias_t1 VDD sg13_lv_pmos w=0.15u l=10u
 xbt2 bias_t3 en_off bias_t2 VDD sg13_lv_pmos w=0.15u l=10u
@@ -24,21 +32,27 @@ xbt20 bias_t21 en_off bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
 xbt21 bias_t22 en_off bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
 xbt22 bias_t23 en_off bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
 xbt23 bias_t24 en_off bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
+* Switch below the stack, so the stack nodes sit at VDD with EN low.
 xbts bias_t24 en_on bias VSS sg13_lv_nmos w=0.3u l=2u
+* Three sink units, so each sink carries a third of the bias.
 xbd0 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xbd1 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xbd2 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 
 * PTAT SENSE
+* One master unit, so the copy carries half the master current.
 xpse ptat_sn ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 
 * PTAT SINKS
+* Bias units. The second sink is switched in while the injector fires.
 xpklo ptat_sn bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xpkhi ptat_sn bias ptat_kx VSS sg13_lv_nmos w=0.3u l=2u
 xpkx ptat_kx ptat_need VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * PTAT DECISION
+* Hold the sense node low with EN low, so the injector fires on the EN edge itself.
 xphold ptat_sn en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* The NMOS devices that are off with EN low are stacks of two long devices.
 xpina ptat_need ptat_sn ptat_ix VSS sg13_lv_nmos w=0.3u l=4u
 xpinb ptat_ix ptat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
 xpip ptat_need ptat_sn VDD VDD sg13_lv_pmos w=0.6u l=1u
@@ -49,6 +63,7 @@ xppa ptat_injb ptat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xppb ptat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * PTAT INJECTOR
+* A few microamperes into the stage gate, so the master conducts within about a microsecond.
 xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=4u
 
 * CTAT SENSE
