@@ -22,7 +22,7 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(en) v(vdd) i(viref) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
+save v(vref) i(viref) @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
 tran 50n 340u
 
 * Failing values first, because a meas that fails leaves its vector as it was.
@@ -43,6 +43,6 @@ echo "vref_en_low_v = $&vref_low"
 echo "vref_en_high_v = $&vref_high"
 echo "vref_shift_mv = $&vref_shift_mv"
 echo "running = $&running"
-wrdata en_level.dat v(en) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
+wrdata en_level.dat @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
 .endc
 .end

@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import wrdata
 
 FAILED_US = 1000  # stands for an injector that never releases
-ON_DRIVE = 0.1  # V of gate drive below VDD that counts as an injector on
+ON_CURRENT = 10e-9  # A of injector drain current that counts as on
 BRIDGE = 10e-6  # s; pulses closer than this count as one, so a relaxation oscillation counts whole
-COLUMNS = ("v(vdd)", "v(xdut.xstart.ptat_injb)", "v(xdut.xstart.ctat_injb)")
+COLUMNS = ("@n.xdut.xstart.xpinj.nsg13_lv_pmos[ids]", "@n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]")
 
 
 def pulses(time, on):
@@ -35,12 +35,11 @@ def main():
         print(f"en_level_post: {error}", file=sys.stderr)
         return 1
     time = next(iter(data.values()))
-    supply = data["v(vdd)"]
 
     on_us = 0.0
     fires = 0
-    for name in COLUMNS[1:]:
-        on = supply - data[name] > ON_DRIVE
+    for name in COLUMNS:
+        on = np.abs(data[name]) > ON_CURRENT
         found = pulses(time, on)
         fires += len(found)
         if found:

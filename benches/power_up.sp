@@ -20,12 +20,12 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
-save v(vref) i(vdd) i(viref) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb) v(xdut.ptat_o1) v(xdut.ctat_o1) v(xdut.ptat_tail) v(xdut.ctat_tail) v(xdut.xota_ptat.d1) v(xdut.xota_ctat.d1) v(xdut.ptat_v) v(xdut.ctat_v)
+save v(vref) i(vdd) i(viref) v(vdd) @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids] v(xdut.ptat_o1) v(xdut.ctat_o1) v(xdut.ptat_tail) v(xdut.ctat_tail) v(xdut.xota_ptat.d1) v(xdut.xota_ctat.d1) v(xdut.ptat_v) v(xdut.ctat_v)
 tran 0.1u 200u
 
-* INJECTOR GATES BELOW VDD
-let ptat_drive = v(vdd) - v(xdut.xstart.ptat_injb)
-let ctat_drive = v(vdd) - v(xdut.xstart.ctat_injb)
+* INJECTOR DRAIN CURRENTS
+let ptat_inj = abs(@n.xdut.xstart.xpinj.nsg13_lv_pmos[ids])
+let ctat_inj = abs(@n.xdut.xstart.xcinj.nsg13_lv_pmos[ids])
 
 * Failing values first, because a meas that fails leaves its vector as it was.
 let vref_ramp = 0
@@ -35,38 +35,38 @@ let iref_a = 0
 let idd_a = 0
 let vref_pp_ramp = 1
 let vref_pp_cycle = 1
-let ptat_drive_ramp = 1
-let ctat_drive_ramp = 1
-let ptat_drive_cycle = 1
-let ctat_drive_cycle = 1
+let ptat_inj_ramp = 1
+let ctat_inj_ramp = 1
+let ptat_inj_cycle = 1
+let ctat_inj_cycle = 1
 
 * AFTER THE SUPPLY RAMP
 meas tran vref_ramp avg v(vref) from=90u to=100u
 meas tran iref_ramp avg i(viref) from=90u to=100u
 meas tran vref_pp_ramp pp v(vref) from=90u to=100u
-meas tran ptat_drive_ramp max ptat_drive from=90u to=100u
-meas tran ctat_drive_ramp max ctat_drive from=90u to=100u
+meas tran ptat_inj_ramp max ptat_inj from=90u to=100u
+meas tran ctat_inj_ramp max ctat_inj from=90u to=100u
 
 * AFTER THE EN CYCLE
 meas tran vref_v avg v(vref) from=190u to=200u
 meas tran iref_a avg i(viref) from=190u to=200u
 meas tran idd_a avg i(vdd) from=190u to=200u
 meas tran vref_pp_cycle pp v(vref) from=190u to=200u
-meas tran ptat_drive_cycle max ptat_drive from=190u to=200u
-meas tran ctat_drive_cycle max ctat_drive from=190u to=200u
+meas tran ptat_inj_cycle max ptat_inj from=190u to=200u
+meas tran ctat_inj_cycle max ctat_inj from=190u to=200u
 
 let iref_ua = iref_a * 1e6
 let idd_ua = -idd_a * 1e6
 let vref_pp_mv = 1000 * vref_pp_cycle
 let vref_pp_ramp_mv = 1000 * vref_pp_ramp
 let ramp_cycle_mv = 1000 * abs(vref_v - vref_ramp)
-let injector_drive_v = max(max(ptat_drive_ramp, ctat_drive_ramp), max(ptat_drive_cycle, ctat_drive_cycle))
+let injector_na = 1e9 * max(max(ptat_inj_ramp, ctat_inj_ramp), max(ptat_inj_cycle, ctat_inj_cycle))
 
 * STARTED
-* An injector counts as off with its gate within 0.1 V of VDD. Each state must hold the
-* main_vref window and a still VREF, and IREF must run, and the two states must agree.
-let off_ramp = (ptat_drive_ramp lt 0.1) * (ctat_drive_ramp lt 0.1)
-let off_cycle = (ptat_drive_cycle lt 0.1) * (ctat_drive_cycle lt 0.1)
+* An injector counts as off below 10 nA. Each state must hold the main_vref window and a
+* still VREF, and IREF must run, and the two states must agree.
+let off_ramp = (ptat_inj_ramp lt 10e-9) * (ctat_inj_ramp lt 10e-9)
+let off_cycle = (ptat_inj_cycle lt 10e-9) * (ctat_inj_cycle lt 10e-9)
 let injectors_off = off_ramp * off_cycle
 let ok_ramp = off_ramp * (vref_ramp ge 0.45) * (vref_ramp le 0.55) * (vref_pp_ramp lt 1e-3) * (iref_ramp gt 0.3e-6) * (iref_ramp lt 3e-6)
 let ok_cycle = off_cycle * (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp_cycle lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
@@ -79,7 +79,7 @@ echo "started = $&started"
 echo "started_ramp = $&ok_ramp"
 echo "started_cycle = $&ok_cycle"
 echo "injectors_off = $&injectors_off"
-echo "injector_drive_v = $&injector_drive_v"
+echo "injector_na = $&injector_na"
 echo "vref_ramp_v = $&vref_ramp"
 echo "vref_pp_mv = $&vref_pp_mv"
 echo "vref_pp_ramp_mv = $&vref_pp_ramp_mv"

@@ -21,12 +21,12 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
-save v(vref) i(viref) i(vdd) v(vdd) v(xdut.xstart.ptat_injb) v(xdut.xstart.ctat_injb)
+save v(vref) i(viref) i(vdd) v(vdd) @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
 tran 50n 70u
 
-* INJECTOR GATES BELOW VDD
-let ptat_drive = v(vdd) - v(xdut.xstart.ptat_injb)
-let ctat_drive = v(vdd) - v(xdut.xstart.ctat_injb)
+* INJECTOR DRAIN CURRENTS
+let ptat_inj = abs(@n.xdut.xstart.xpinj.nsg13_lv_pmos[ids])
+let ctat_inj = abs(@n.xdut.xstart.xcinj.nsg13_lv_pmos[ids])
 
 * Failing values first, because a meas that fails leaves its vector as it was.
 let vref_off = 1
@@ -34,24 +34,24 @@ let vref_v = 0
 let iref_a = 0
 let idd_a = 0
 let vref_pp = 1
-let ptat_drive_max = 1
-let ctat_drive_max = 1
+let ptat_inj_max = 1
+let ctat_inj_max = 1
 meas tran vref_off avg v(vref) from=3u to=5u
 meas tran vref_v avg v(vref) from=65u to=70u
 meas tran iref_a avg i(viref) from=65u to=70u
 meas tran idd_a avg i(vdd) from=65u to=70u
 meas tran vref_pp pp v(vref) from=60u to=70u
-meas tran ptat_drive_max max ptat_drive from=60u to=70u
-meas tran ctat_drive_max max ctat_drive from=60u to=70u
+meas tran ptat_inj_max max ptat_inj from=60u to=70u
+meas tran ctat_inj_max max ctat_inj from=60u to=70u
 let iref_ua = iref_a * 1e6
 let idd_ua = -idd_a * 1e6
 let vref_pp_mv = 1000 * vref_pp
 
 * STARTED
-* Off before EN rises. After it, both injectors off (gate within 0.1 V of VDD), VREF still
-* and inside the main_vref window, and IREF running, over the last 10 us.
+* Off before EN rises. After it, both injectors off (below 10 nA), VREF still and inside the
+* main_vref window, and IREF running, over the last 10 us.
 let was_off = vref_off lt 0.05
-let injectors_off = (ptat_drive_max lt 0.1) * (ctat_drive_max lt 0.1)
+let injectors_off = (ptat_inj_max lt 10e-9) * (ctat_inj_max lt 10e-9)
 let runs = (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
 let started = was_off * injectors_off * runs
 echo "vref_off_v = $&vref_off"
