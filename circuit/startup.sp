@@ -3,7 +3,7 @@
 * master current is below a sink. The sink is mirrored from a PMOS stack, so it follows
 * neither NMOS speed nor NMOS gate drive, and it doubles while the injector fires. The copy
 * of a running loop is at least 3.8 times both sinks at every corner checked, and one sink is
-* at least 2.6 times the copy of a dead loop.
+* at least 3 times the copy of a dead loop.
 
 * SINK BIAS
 * About 24 nA at tt, 10 nA at ss, 1.0 V and 100 C, 41 nA at ff, 1.32 V and -20 C. The
@@ -32,7 +32,8 @@ xbt20 bias_t21 en_off bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
 xbt21 bias_t22 en_off bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
 xbt22 bias_t23 en_off bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
 xbt23 bias_t24 en_off bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
-* Switch below the stack, so the stack nodes sit at VDD with EN low.
+* Switch below the stack, so the stack nodes sit at VDD with EN low. It is long because its
+* drain sits at VDD then.
 xbts bias_t24 en_on bias VSS sg13_lv_nmos w=0.3u l=2u
 * Three sink units, so each sink carries a third of the bias.
 xbd0 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
@@ -44,15 +45,18 @@ xbd2 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xpse ptat_sn ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 
 * PTAT SINKS
-* Bias units. The second sink is switched in while the injector fires.
+* Same unit as the bias diodes. The second sink is switched in while the injector fires, and
+* its switch is small because it carries only nanoamperes.
 xpklo ptat_sn bias VSS VSS sg13_lv_nmos w=0.3u l=2u
 xpkhi ptat_sn bias ptat_kx VSS sg13_lv_nmos w=0.3u l=2u
 xpkx ptat_kx ptat_need VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * PTAT DECISION
-* Hold the sense node low with EN low, so the injector fires on the EN edge itself.
+* Hold the sense node low with EN low, so the injector fires on the EN edge itself. The hold
+* is small because its gate sits at VDD then.
 xphold ptat_sn en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-* The NMOS devices that are off with EN low are stacks of two long devices.
+* The NMOS devices that are off with EN low are stacks of two long devices, and the PMOS
+* devices are short enough to switch these gates within tens of nanoseconds.
 xpina ptat_need ptat_sn ptat_ix VSS sg13_lv_nmos w=0.3u l=4u
 xpinb ptat_ix ptat_sn VSS VSS sg13_lv_nmos w=0.3u l=4u
 xpip ptat_need ptat_sn VDD VDD sg13_lv_pmos w=0.6u l=1u
@@ -63,7 +67,7 @@ xppa ptat_injb ptat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xppb ptat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * PTAT INJECTOR
-* A few microamperes into the stage gate, so the master conducts within about a microsecond.
+* A few microamperes into the stage gate, so the master conducts within one or two microseconds.
 xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=4u
 
 * CTAT SENSE
