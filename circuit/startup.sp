@@ -67,8 +67,9 @@ xppa ptat_injb ptat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xppb ptat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * PTAT INJECTOR
-* A few microamperes into the stage gate, so the master conducts within one or two microseconds.
-xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=4u
+* One to three microamperes into the stage gate. A stronger injector overshoots at ff and sf,
+* -20 C, where the OTA then pulls the stage gate below VSS and the loop needs a second shot.
+xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=8u
 
 * CTAT SENSE
 xcse ctat_sn ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
@@ -90,5 +91,5 @@ xcpa ctat_injb ctat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xcpb ctat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * CTAT INJECTOR
-xcinj ctat_cg ctat_injb VDD VDD sg13_lv_pmos w=0.5u l=4u
+xcinj ctat_cg ctat_injb VDD VDD sg13_lv_pmos w=0.5u l=8u
 .ends startup
