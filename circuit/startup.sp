@@ -7,33 +7,35 @@
 
 * SINK BIAS
 * About 24 nA at tt, 10 nA at ss, 1.0 V and 100 C, 41 nA at ff, 1.32 V and -20 C. The
-* minimum width and the longest length of the kit keep the stack short.
-xbt0 bias_t1 en_off VDD VDD sg13_lv_pmos w=0.15u l=10u
-xbt1 bias_t2 en_off bias_t1 VDD sg13_lv_pmos w=0.15u l=10u
-xbt2 bias_t3 en_off bias_t2 VDD sg13_lv_pmos w=0.15u l=10u
-xbt3 bias_t4 en_off bias_t3 VDD sg13_lv_pmos w=0.15u l=10u
-xbt4 bias_t5 en_off bias_t4 VDD sg13_lv_pmos w=0.15u l=10u
-xbt5 bias_t6 en_off bias_t5 VDD sg13_lv_pmos w=0.15u l=10u
-xbt6 bias_t7 en_off bias_t6 VDD sg13_lv_pmos w=0.15u l=10u
-xbt7 bias_t8 en_off bias_t7 VDD sg13_lv_pmos w=0.15u l=10u
-xbt8 bias_t9 en_off bias_t8 VDD sg13_lv_pmos w=0.15u l=10u
-xbt9 bias_t10 en_off bias_t9 VDD sg13_lv_pmos w=0.15u l=10u
-xbt10 bias_t11 en_off bias_t10 VDD sg13_lv_pmos w=0.15u l=10u
-xbt11 bias_t12 en_off bias_t11 VDD sg13_lv_pmos w=0.15u l=10u
-xbt12 bias_t13 en_off bias_t12 VDD sg13_lv_pmos w=0.15u l=10u
-xbt13 bias_t14 en_off bias_t13 VDD sg13_lv_pmos w=0.15u l=10u
-xbt14 bias_t15 en_off bias_t14 VDD sg13_lv_pmos w=0.15u l=10u
-xbt15 bias_t16 en_off bias_t15 VDD sg13_lv_pmos w=0.15u l=10u
-xbt16 bias_t17 en_off bias_t16 VDD sg13_lv_pmos w=0.15u l=10u
-xbt17 bias_t18 en_off bias_t17 VDD sg13_lv_pmos w=0.15u l=10u
-xbt18 bias_t19 en_off bias_t18 VDD sg13_lv_pmos w=0.15u l=10u
-xbt19 bias_t20 en_off bias_t19 VDD sg13_lv_pmos w=0.15u l=10u
-xbt20 bias_t21 en_off bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
-xbt21 bias_t22 en_off bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
-xbt22 bias_t23 en_off bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
-xbt23 bias_t24 en_off bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
-* Switch below the stack, so the stack nodes sit at VDD with EN low. It is long because its
-* drain sits at VDD then.
+* minimum width and the longest length of the kit keep the stack short. The gates sit at VSS,
+* because gates driven from en_off stalled the transient on the EN edge. With EN low they draw
+* about 13 nA of gate current at ff and 100 C.
+xbt0 bias_t1 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u
+xbt1 bias_t2 VSS bias_t1 VDD sg13_lv_pmos w=0.15u l=10u
+xbt2 bias_t3 VSS bias_t2 VDD sg13_lv_pmos w=0.15u l=10u
+xbt3 bias_t4 VSS bias_t3 VDD sg13_lv_pmos w=0.15u l=10u
+xbt4 bias_t5 VSS bias_t4 VDD sg13_lv_pmos w=0.15u l=10u
+xbt5 bias_t6 VSS bias_t5 VDD sg13_lv_pmos w=0.15u l=10u
+xbt6 bias_t7 VSS bias_t6 VDD sg13_lv_pmos w=0.15u l=10u
+xbt7 bias_t8 VSS bias_t7 VDD sg13_lv_pmos w=0.15u l=10u
+xbt8 bias_t9 VSS bias_t8 VDD sg13_lv_pmos w=0.15u l=10u
+xbt9 bias_t10 VSS bias_t9 VDD sg13_lv_pmos w=0.15u l=10u
+xbt10 bias_t11 VSS bias_t10 VDD sg13_lv_pmos w=0.15u l=10u
+xbt11 bias_t12 VSS bias_t11 VDD sg13_lv_pmos w=0.15u l=10u
+xbt12 bias_t13 VSS bias_t12 VDD sg13_lv_pmos w=0.15u l=10u
+xbt13 bias_t14 VSS bias_t13 VDD sg13_lv_pmos w=0.15u l=10u
+xbt14 bias_t15 VSS bias_t14 VDD sg13_lv_pmos w=0.15u l=10u
+xbt15 bias_t16 VSS bias_t15 VDD sg13_lv_pmos w=0.15u l=10u
+xbt16 bias_t17 VSS bias_t16 VDD sg13_lv_pmos w=0.15u l=10u
+xbt17 bias_t18 VSS bias_t17 VDD sg13_lv_pmos w=0.15u l=10u
+xbt18 bias_t19 VSS bias_t18 VDD sg13_lv_pmos w=0.15u l=10u
+xbt19 bias_t20 VSS bias_t19 VDD sg13_lv_pmos w=0.15u l=10u
+xbt20 bias_t21 VSS bias_t20 VDD sg13_lv_pmos w=0.15u l=10u
+xbt21 bias_t22 VSS bias_t21 VDD sg13_lv_pmos w=0.15u l=10u
+xbt22 bias_t23 VSS bias_t22 VDD sg13_lv_pmos w=0.15u l=10u
+xbt23 bias_t24 VSS bias_t23 VDD sg13_lv_pmos w=0.15u l=10u
+* Switch below the stack. Above it, the stack nodes fell to VSS with EN low and the EN edge
+* stalled the transient at ss and -20 C. It is long because its drain sits at VDD with EN low.
 xbts bias_t24 en_on bias VSS sg13_lv_nmos w=0.3u l=2u
 * Three sink units, so each sink carries a third of the bias.
 xbd0 bias bias VSS VSS sg13_lv_nmos w=0.3u l=2u
