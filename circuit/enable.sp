@@ -2,20 +2,19 @@
 * Devices that are off while EN is low are long stacks, and devices whose gates sit at VDD
 * then are small, because at ff and 100 C both the channel and the gate oxide leak nanoamperes.
 
-* EN FILTER
-* About 1 ns. Without it the Schmitt gates hang on the pin alone, and the transient stalls on
-* the EN edge at ss and ff, -20 C.
-xrf EN en_f VSS rppd w=0.5u l=50u
-xcf en_f VSS cap_cmim w=5u l=5u
+* EN INPUT CAPACITOR
+* About 150 fF, 1.5 ns with the 10 kOhm source. Without it the Schmitt gates hang on the pin
+* alone and the transient stalls on the EN edge at -20 C.
+xce EN VSS cap_cmim w=10u l=10u
 
 * EN SCHMITT INPUT
 * Trips up at 0.52 to 0.59 VDD and down at 0.38 to 0.45 VDD over the corners. The pull-up
 * pair is twice as wide as the pull-down pair to centre the band, and the feedback devices set
 * its width. The 3u lower NMOS leaks little with EN low, against the 6u NMOS feedback device.
-xsp1 sp1 en_f VDD VDD sg13_lv_pmos w=0.6u l=1u
-xsp2 en_in en_f sp1 VDD sg13_lv_pmos w=0.6u l=1u
-xsn2 en_in en_f sn1 VSS sg13_lv_nmos w=0.3u l=1u
-xsn1 sn1 en_f VSS VSS sg13_lv_nmos w=0.3u l=3u
+xsp1 sp1 EN VDD VDD sg13_lv_pmos w=0.6u l=1u
+xsp2 en_in EN sp1 VDD sg13_lv_pmos w=0.6u l=1u
+xsn2 en_in EN sn1 VSS sg13_lv_nmos w=0.3u l=1u
+xsn1 sn1 EN VSS VSS sg13_lv_nmos w=0.3u l=3u
 xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=6u
 xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 
