@@ -2,10 +2,16 @@ havenref with EN held between the rails
 .include $ROOT/circuit/havenref.sp
 .option method=gear reltol=1e-4
 
-* EN AT 0.7 VDD, THEN VDD, THEN A SLOW RAMP DOWN TO 0.3 VDD AND BACK UP TO 0.7 VDD
+* EN AT 0.7 VDD, THEN VDD, THEN STEPS OF 0.05 VDD DOWN TO 0.3 VDD AND BACK TO 0.7 VDD
 vdd vdd 0 {vdd}
-ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd} 120u {vdd} 120.1u {0.7*vdd}
-+ 220u {0.3*vdd} 320u {0.7*vdd})
+ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd} 120u {vdd} 120.1u {0.7*vdd} 130u {0.7*vdd}
++ 130.1u {0.65*vdd} 140u {0.65*vdd} 140.1u {0.6*vdd} 150u {0.6*vdd} 150.1u {0.55*vdd}
++ 160u {0.55*vdd} 160.1u {0.5*vdd} 170u {0.5*vdd} 170.1u {0.45*vdd} 180u {0.45*vdd}
++ 180.1u {0.4*vdd} 190u {0.4*vdd} 190.1u {0.35*vdd} 200u {0.35*vdd} 200.1u {0.3*vdd}
++ 210u {0.3*vdd} 210.1u {0.35*vdd} 220u {0.35*vdd} 220.1u {0.4*vdd} 230u {0.4*vdd}
++ 230.1u {0.45*vdd} 240u {0.45*vdd} 240.1u {0.5*vdd} 250u {0.5*vdd} 250.1u {0.55*vdd}
++ 260u {0.55*vdd} 260.1u {0.6*vdd} 270u {0.6*vdd} 270.1u {0.65*vdd} 280u {0.65*vdd}
++ 280.1u {0.7*vdd} 290u {0.7*vdd})
 ren enx en 10k
 rt2 t2 vdd 10k
 rt1 t1 0 10k
@@ -23,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(viref) @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
-tran 50n 340u
+tran 50n 300u
 
 * Failing values first, because a meas that fails leaves its vector as it was.
 let vref_low = 0
