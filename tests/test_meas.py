@@ -456,3 +456,55 @@ def test_wakeup_post_fails_on_bad_file(tmp_path, damage):
     assert done.returncode == 1
     assert len(done.stderr.strip().splitlines()) == 1
     assert figures == {}
+
+
+INJECTORS = ("@n.xdut.xstart.xpinj.nsg13_lv_pmos[ids]", "@n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]")
+
+
+def injector_current(time, windows):
+    """Injector drain current, -2 uA inside each (start, end) window in seconds and -1 pA elsewhere."""
+    current = np.full_like(time, -1e-12)
+    for start, end in windows:
+        current[(time >= start) & (time <= end)] = -2e-6
+    return current
+
+
+def write_en_level(folder, ptat, ctat, names=INJECTORS):
+    time = np.linspace(0, 300e-6, 30001)
+    write_wrdata(folder / "en_level.dat",
+                 {"time": time, names[0]: injector_current(time, ptat), names[1]: injector_current(time, ctat)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_en_level_post_takes_longest_injector_in_either_order(tmp_path, order):
+    windows = [[(5e-6, 8e-6)], [(5e-6, 6e-6), (60e-6, 61e-6)]]
+    write_en_level(tmp_path, *windows[::order])
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["injector_on_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["injector_fires"] == 3
+
+
+def test_en_level_post_joins_pulses_closer_than_10_us(tmp_path):
+    # Three 1 us pulses 4 us apart read as one run of 11 us, as a relaxation oscillation would.
+    write_en_level(tmp_path, [(100e-6, 101e-6), (105e-6, 106e-6), (110e-6, 111e-6)], [(5e-6, 6e-6)])
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["injector_on_us"] == pytest.approx(11.0, abs=0.02)
+    assert figures["injector_fires"] == 2
+
+
+def test_en_level_post_injector_on_at_the_end_fails(tmp_path):
+    write_en_level(tmp_path, [(5e-6, 6e-6)], [(250e-6, 300e-6)])
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["injector_on_us"] == 1000
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_column"])
+def test_en_level_post_fails_on_bad_file(tmp_path, damage):
+    if damage == "no_column":
+        write_en_level(tmp_path, [(5e-6, 6e-6)], [(5e-6, 6e-6)], names=(INJECTORS[0], "v(vref)"))
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 1
+    assert figures == {}
