@@ -76,3 +76,31 @@ VREF reads 0.4440 V at ff with wcs resistors at 100 C and 1.32 V, 0.4427 V there
 ## Curvature floor of the VREF TC
 
 At the best code VREF is bowed (curvature -1.19e-6 V/K2 at tt), which sets a box TC floor of about 70 ppm/C. Almost all of it comes from V_CTAT (-1.11e-6 V/K2), and it did not move with the PMOS SCCT size, its feed (0.5 to 2 units) or its length (0.5 to 4 um). The 60 ppm/C stretch at tt therefore needs a curvature term and is missed (78.1 ppm/C at code 3).
+
+## Start-up injector that never released
+
+At ff with wcs passives, 1.32 V and -20 C, `power_up` read VREF 0.595 V after the EN cycle against 0.459 V after the supply ramp, and still printed started = 1. The weak sink of ten 0.15u/10u NMOS had its gates at en_on, so it grew with fast NMOS, cold and high supply, while the two-unit sense copy shrank with cold and wcs resistors. Both met near 0.34 uA and the injector stayed half on.
+
+The sink is now mirrored from a bias set by a stack of 24 PMOS of 0.15u/10u with their gates at VSS, so it no longer follows the NMOS corner, and the sense copy is one master unit. A second sink unit is switched in while the injector fires, which gives the decision a hysteresis of two to one. The bias is shared, and each loop keeps its own sense, sinks, decision and injector. From operating points with the sense node held at VDD/2, the copy of a running loop is 3.9 to 5.6 times both sinks at the crossings (10.7 at tt), and one sink is 3.0 to 6.0 times the copy of a dead loop at ff and 100 C. On the way:
+- Sensing the NMOS stage gate against a PMOS threshold released the injector once the stage drew about 50 nA, which went into the Miller capacitor rather than the master, so the loop hung there for about 40 us.
+- An NMOS replica of the stage beside the sinks, meant to track dead-loop leakage, drew 20 nA at ff and 100 C and cut the release margin of the CTAT loop to 2.0.
+
+## Started passed a hijacked loop
+
+`power_up` and `spread` called a run started when VREF lay in 0.3 to 0.7 V and IREF in 0.3 to 3 uA. The stuck injector above, a VREF swinging by 45 mV and a 24 % step between the ramp and the EN cycle all printed started = 1. Both benches now also need both injector drain currents below 10 nA over the last 10 us, VREF within 1 mV peak to peak there and inside 0.45 to 0.55 V, and `power_up` needs VREF after the ramp and after the EN cycle to agree within 2 mV. The injector is probed by its drain current, so a slip that rewires its gate cannot hide a firing injector.
+
+## Injector overshoot at fast NMOS and -20 C
+
+With a 0.5u/4u injector, `wakeup` read 25.3 us at ff with wcs passives, 1.32 V and -20 C, and 34.0 us at sf there. The injector drove the stage gate to 0.43 V before the copy crossed the doubled sink, the master overshot, and the OTA then pulled the stage gate below VSS, so the loop sat near 11 nA per unit until the injector fired again. A 0.5u/8u injector settles in about 17 us there. A 1u/4u injector was slower at slow_cold (22.9 us), and 0.3u/8u, 0.5u/6u and 0.6u/8u were no better.
+
+## EN level inside the first inverter's band
+
+At fast_hot, EN held at 0.7 VDD left VREF 9.4 mV low in `en_level` on the first cut, and EN stepping between 0.3 and 0.7 VDD fired the injectors for a run of 10.4 us. The first EN inverter was strongly skewed and drove the clamps directly. EN now enters a Schmitt trigger (up at 0.52 to 0.59 VDD, down at 0.38 to 0.45 VDD) followed by two full-swing inverters for en_on and en_off.
+
+## Timestep too small on the EN edge
+
+With the Schmitt input driven straight from the 10 kOhm source, `power_up` stopped with "timestep too small, trouble with node en" at tt, and at ss and ff at -20 C on an EN edge. A 20 fF load fixed tt and ss only, and an RC filter ahead of the Schmitt stopped working once the injectors were lengthened. A 10 by 10 um MIM capacitor on EN (about 150 fF, 1.5 ns with the source) runs at every corner tried. With the bias switch at the top of the PMOS stack, the stack nodes sat near VSS with EN low and the EN edge stalled the transient at ss, 1.0 V, -20 C, so the switch is now an NMOS between the stack and the bias diode.
+
+## Power-down current of the new start-up
+
+With the bias stack gates at VSS, `power_down` at fast_hot first read 66.6 nA. An operating point with EN low showed 12.6 nA of gate current in the 24 stack devices, 8.6 nA in the lower NMOS of the Schmitt input and about 4 nA in each single off NMOS of the decision gates. The Schmitt lower NMOS went from 1 to 3 um long (its feedback device from 2 to 6 um, to keep the trip points), and each off NMOS of the decision gates became a stack of two, which gave 53.2 nA. Gating the stack from en_off removed its gate current (40.4 nA) but stalled the EN edge of `power_up` at -20 C, and a PMOS switch above the stack stalled `en_level` at ff with wcs passives, so neither was kept.
