@@ -2,66 +2,105 @@ import os
 
 import pya
 
-# DEVICE SIZES (um): total width, length, fingers as in the netlist
-# Each finger is drawn as a PCell of its own, so a pair can be interdigitated only where
-# the netlist gives it two or more fingers. Splitting a one-finger device changes the
-# per-finger width that the model sees, and V_PTAT moves by several percent.
-UNIT = (2.0, 8.0, 1)
-SIZES = {
-    "na1": (2.0, 8.0, 1), "nb1": (2.0, 8.0, 1),
-    "na2": (10.0, 1.0, 1), "nb2": (10.0, 1.0, 1),
-    "pc1": (2.0, 1.0, 1), "pc2": (40.0, 1.0, 4),
-    "mpvf": (0.8, 8.0, 1), "mpif": (1.4, 8.0, 1),
-    "mvt": (0.3, 8.0, 1), "mit": (0.15, 8.0, 1),
-}
+# DEVICES: name -> kind, total width, length, fingers, drain, gate, source (um)
+# Every netlist device is one PCell with the netlist's fingers, so the model sees the same
+# finger width in the layout as in the schematic.
+UNIT = ("pmos", 2.0, 8.0, 1)
+STACK = ("nmos", 16.0, 8.0, 2)
+FOLLOWER = ("nmos", 0.5, 0.25, 1)
+DEVICES = {}
 
-# MIRROR UNITS: name and drain net
-LEGS = {
-    "mpm0": "ptat_mg", "mpm1": "ptat_mg", "mpr0": "ptat_r", "mpr1": "ptat_r",
-    "mpt0": "ptat_tail", "mpa": "ptat_ga", "mpb": "ptat_gb", "mpc": "ctat_top",
-    "mpv0": "VREF", "mpv1": "VREF", "mpv2": "VREF", "mpi0": "IREF",
-    "mcm0": "ctat_mg", "mcm1": "ctat_mg", "mcr0": "ctat_r", "mcr1": "ctat_r",
-    "mct0": "ctat_tail", "mcv0": "VREF", "mcv1": "VREF", "mcv2": "VREF",
-    "mcv3": "VREF", "mci0": "IREF", "mci1": "IREF",
-}
 
-# OTHER DEVICES: kind, drain, gate, source
-DEVICES = {
-    "na1": ("nmos", "ptat_x1", "ptat_ga", "VSS"),
-    "na2": ("nmos", "ptat_ga", "ptat_ga", "ptat_x1"),
-    "nb1": ("nmos", "ptat_v", "ptat_gb", "ptat_x1"),
-    "nb2": ("nmos", "ptat_gb", "ptat_gb", "ptat_v"),
-    "pc1": ("pmos", "ctat_v", "VSS", "ctat_top"),
-    "pc2": ("pmos", "VSS", "VSS", "ctat_v"),
-    "mpvf": ("pmos", "VREF", "ptat_mg", "VDD"),
-    "mpif": ("pmos", "IREF", "ptat_mg", "VDD"),
+def add(name, size, drain, gate, source):
+    DEVICES[name] = size + (drain, gate, source)
+
+
+add("na1", STACK, "ptat_x1", "ptat_ga", "VSS")
+add("nb1", STACK, "ptat_v", "ptat_gb", "ptat_x1")
+for k in range(10):
+    add(f"na2_{k}", STACK, "ptat_da", "ptat_ga", "ptat_x1")
+    add(f"nb2_{k}", STACK, "ptat_db", "ptat_gb", "ptat_v")
+add("nla", STACK, "ptat_ga", "ptat_ga", "VSS")
+add("nlb", ("nmos", 4.0, 8.0, 1), "ptat_gb", "ptat_gb", "VSS")
+add("nfa", FOLLOWER, "VDD", "ptat_da", "ptat_ga")
+add("nfb", FOLLOWER, "VDD", "ptat_db", "ptat_gb")
+add("pc1", ("pmos", 2.0, 1.0, 1), "ctat_v", "VSS", "ctat_top")
+add("pc2", ("pmos", 40.0, 1.0, 4), "VSS", "VSS", "ctat_v")
+
+# MIRROR UNITS by drain net; the second letter picks the master (p: ptat_mg, c: ctat_mg)
+MIRROR = {
+    "ptat_mg": "mpm0 mpm1", "ptat_r": "mpr0 mpr1", "ptat_tail": "mpt0",
+    "ptat_da": "mpa", "ptat_db": "mpb", "ctat_top": "mpc",
+    "VREF": "mpv0 mpv1 mpv2 mcv0 mcv1 mcv2 mcv3", "IREF": "mpi0 mci0 mci1",
+    "ctat_mg": "mcm0 mcm1", "ctat_r": "mcr0 mcr1", "ctat_tail": "mct0",
 }
-for name, drain in LEGS.items():
-    DEVICES[name] = ("pmos", drain, "ptat_mg" if name[1] == "p" else "ctat_mg", "VDD")
-    SIZES[name] = UNIT
-for name in ["mvt00", "mvt10", "mvt11", "mvt20", "mvt21", "mvt22", "mvt23",
-             "mit00", "mit10", "mit11", "mit20", "mit21", "mit22", "mit23"]:
-    DEVICES[name] = ("pmos", "VREF" if name[1] == "v" else "IREF", "ptat_mg", "ts" + name[3])
-    SIZES[name] = SIZES[name[:3]]
+for drain, names in MIRROR.items():
+    for name in names.split():
+        add(name, UNIT, drain, "ctat_mg" if name[1] == "c" else "ptat_mg", "VDD")
+
+# SERIES STRINGS: units, first source, last drain
+STRINGS = {
+    "mpvh": (2, "VDD", "VREF"), "mpih": (2, "VDD", "IREF"), "mpiq": (4, "VDD", "IREF"),
+    "mvt0": (6, "ts0", "VREF"), "mvt1": (3, "ts1", "VREF"),
+    "mvt2a": (3, "ts2", "VREF"), "mvt2b": (3, "ts2", "VREF"),
+    "mit0": (12, "ts0", "IREF"), "mit1": (6, "ts1", "IREF"), "mit2": (3, "ts2", "IREF"),
+}
+INNER = set()
+for string, (count, first, last) in STRINGS.items():
+    nodes = [first] + [f"{string[1:]}_{k}" for k in range(1, count)] + [last]
+    INNER.update(nodes[1:-1])
+    for k in range(count):
+        add(f"{string}_{k}", UNIT, nodes[k + 1], "ptat_mg", nodes[k])
 
 PORTS = ["VDD", "VSS", "ptat_mg", "ctat_mg", "ptat_v", "ctat_v", "ptat_r", "ctat_r",
          "ptat_tail", "ctat_tail", "VREF", "IREF", "ts0", "ts1", "ts2"]
 
-# PLACEMENT, top row first
-# T is a well tie, P a substrate tie, D a shorted dummy unit, and the well of a row ends
-# at a bar. The mirror array is point-symmetric about its centre, so every leg of two or
-# four units has its centroid there and single units face each other across it.
-WELLS = {"mirror": "VDD", "scct": "ctat_top"}
-ROWS = [
-    ("mirror", "T D D D T D D T D D T D D D T"),
-    ("mirror", "T D mpv0 mcm0 T mpr0 mpt0 T mcv0 mpm0 T mci0 mpc D T"),
-    ("mirror", "T D mcr0 mpa T mcv2 mpv2 T mpi0 mcv3 T mpb mcr1 D T"),
-    ("mirror", "T D D mci1 T mpm1 mcv1 T mct0 mpr1 T mcm1 mpv1 D T"),
-    ("mirror", "T D D D T D D T D D T D D D T"),
-    ("mirror", "T mvt20 mvt10 mvt21 T mpvf mvt00 T mvt22 mvt11 mvt23 T"),
-    ("mirror", "T mit20 mit10 mit21 T mpif mit00 T mit22 mit11 mit23 T"),
-    ("scct", "T pc2 pc2 pc1 pc2 pc2 T | P na1 nb1 P na2 nb2 P"),
+# MIRROR ARRAY, 14 columns
+# Point-symmetric about its centre: paired units sit opposite each other, mvt2a faces
+# mvt2b, and every other string is centred on its row. Dummies (D) line the edges.
+# Well ties go in at fixed columns, at most three units apart, for the 20 um reach of LU.a.
+# A string runs across a tie on its Metal2 jumpers.
+ARRAY = [
+    "D D D D D D D D D D D D D D",
+    "D mit0 D",
+    "D mvt2a mvt0 mit2 D",
+    "D mpv2 mpt0 mcv0 mpr0 mpm0 mpa mcm0 mcr0 mci0 mpv0 mpc mcv2 D",
+    "D mcv3 mpi0 mpv1 mci1 mcr1 mcm1 mpb mpm1 mpr1 mcv1 mct0 D D",
+    "D mvt1 mit1 mvt2b D",
+    "D D D mpvh mpiq mpih D D D",
+    "D D D D D D D D D D D D D D",
 ]
+TIE_COLUMNS = (0, 3, 6, 8, 11, 14)
+
+# NMOS ROWS
+# The upper units of the two SCCT pairs run ABBA along the first row and BAAB along the
+# last, and the lower pair sits side by side in the middle row. P is a substrate tie, at
+# most two stack units apart for LU.b, and T ties the PMOS SCCT well, which ends at the bar.
+NMOS = [
+    ("nmos", "P na2_0 nb2_0 P nb2_1 na2_1 P na2_2 nb2_2 P nb2_3 na2_3 P"),
+    ("scct", "T pc2 pc1 T | P na2_4 nb2_4 P nla P na1 nb1 P nlb nfa nfb P nb2_5 na2_5 P"),
+    ("nmos", "P nb2_6 na2_6 P na2_7 nb2_7 P nb2_8 na2_8 P na2_9 nb2_9 P"),
+]
+WELLS = {"mirror": "VDD", "scct": "ctat_top", "nmos": None}
+
+
+def array_row(line):
+    units = []
+    for token in line.split():
+        if token in STRINGS:
+            units += [f"{token}_{k}" for k in range(STRINGS[token][0])]
+        else:
+            units.append(token)
+    assert len(units) == TIE_COLUMNS[-1], line
+    tokens = []
+    for column, unit in enumerate(units):
+        if column in TIE_COLUMNS:
+            tokens.append("T")
+        tokens.append(unit)
+    return " ".join(tokens + ["T"])
+
+
+ROWS = [("mirror", array_row(line)) for line in ARRAY] + NMOS
 
 # LAYERS AND RULES
 GAP = 1.0         # between devices in a row
@@ -77,6 +116,7 @@ top = ly.create_cell("scct_core")
 L = {name: ly.layer(*spec) for name, spec in {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
     "m1text": (8, 25), "via1": (19, 0), "m2": (10, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m5": (67, 0), "tm1": (126, 0),
 }.items()}
 
 
@@ -84,51 +124,59 @@ def box(layer, x0, y0, x1, y1):
     top.shapes(L[layer]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
+def via(x, y):
+    box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 cache = {}
 
 
-def pcell(kind, w, l):
-    key = (kind, w, l)
+def pcell(kind, w, l, fingers):
+    key = (kind, w, l, fingers)
     if key not in cache:
-        cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"})
+        cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(fingers)})
         act = cell.dbbox_per_layer(L["activ"])
-        poly = cell.dbbox_per_layer(L["poly"])
-        stripes = sorted((s.dbbox() for s in cell.shapes(L["m1"]).each()), key=lambda b: b.left)
-        cache[key] = (cell, act, poly, stripes[0].center().x, stripes[-1].center().x)
+        gates = sorted({(s.dbbox().left, s.dbbox().right) for s in cell.shapes(L["poly"]).each()})
+        stripes = sorted({s.dbbox().center().x for s in cell.shapes(L["m1"]).each()})
+        cache[key] = (cell, act, gates, stripes)
     return cache[key]
+
+
+def place(kind, w, l, fingers, x, y0):
+    cell, act, gates, stripes = pcell(kind, w, l, fingers)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - act.left, y0 - act.bottom)))
+    shift = x - act.left
+    return [(a + shift, b + shift) for a, b in gates], [s + shift for s in stripes], act
 
 
 # DRAW ROWS
 # Every terminal gets a straight Metal1 stub: source and gate up to the buses above the
 # row, drain down to the buses below. Buses are Metal2 and run right to one Metal1 spine
-# per net.
+# per net. The inner nodes of a string join their neighbours on Metal2 across the row.
 buses = {}        # (row, side, net) -> [y, x of each via]
+inner = {}        # string node -> [(x, y)]
 wells = []
 right_edge = 0.0
 y_cursor = 0.0
 previous_group = None
-fingers_left = {name: SIZES[name][2] for name in DEVICES}
 
 for row_index, (group, line) in enumerate(ROWS):
     well = WELLS[group]
     tokens = line.split()
     items = []
     for token in tokens:
-        if token == "|":
-            items.append(("|", None))
-        elif token in ("T", "P"):
-            items.append((token, None))
+        if token in ("|", "T", "P"):
+            items.append((token,))
         elif token == "D":
-            items.append(("pmos", UNIT[:2], "VDD", "VDD", "VDD"))
+            items.append(UNIT + ("VDD", "VDD", "VDD"))
         else:
-            kind, drain, gate, source = DEVICES[token]
-            w, l, fingers = SIZES[token]
-            fingers_left[token] -= 1
-            items.append((kind, (w / fingers, l), drain, gate, source))
-    height = max(pcell(i[0], i[1][0], i[1][1])[1].top for i in items if i[1])
-    up = sorted({i[3] for i in items if i[1]} | {i[4] for i in items if i[1] and i[1][1] >= SHORT}
-                | {well for t in tokens if t == "T"} | {"VSS" for t in tokens if t == "P"})
-    down = sorted({i[2] for i in items if i[1]} | {i[4] for i in items if i[1] and i[1][1] < SHORT})
+            items.append(DEVICES[token])
+    devices = [i for i in items if len(i) > 1]
+    height = max(pcell(*i[:4])[1].top for i in devices)
+    up = {i[5] for i in devices} | {i[6] for i in devices if i[2] >= SHORT}
+    down = {i[4] for i in devices} | {i[6] for i in devices if i[2] < SHORT}
+    up |= {well for t in tokens if t == "T"} | {"VSS" for t in tokens if t == "P"}
+    up, down = sorted(up - INNER), sorted(down - INNER)
 
     if previous_group and group != previous_group:
         y_cursor -= WELL_GAP
@@ -149,7 +197,7 @@ for row_index, (group, line) in enumerate(ROWS):
             x += WELL_GAP
             continue
         if item[0] in ("T", "P"):
-            # Ties stay at least 1 um tall beside the 0.3 um trim legs, for the minimum Activ area.
+            # Ties stay at least 1 um tall, for the minimum Activ area.
             tie_net = well if item[0] == "T" else "VSS"
             tie_h = max(height, 1.0)
             box("activ", x, y0, x + 0.36, y0 + tie_h)
@@ -164,22 +212,30 @@ for row_index, (group, line) in enumerate(ROWS):
             x += 0.36 + GAP
             continue
 
-        kind, (w, l), drain, gate, source = item
-        cell, act, poly, xs, xd = pcell(kind, w, l)
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - act.left, y0 - act.bottom)))
-        xs, xd = x + xs - act.left, x + xd - act.left
-        xg = x + poly.center().x - act.left
+        kind, w, l, fingers, drain, gate, source = item
+        gates, stripes, act = place(kind, w, l, fingers, x, y0)
         a_top = y0 + act.height()
 
-        # gate contact on a poly extension
-        box("poly", x + poly.left - act.left, a_top, x + poly.right - act.left, a_top + 0.6)
+        # gate contact on a poly extension, fingers joined clear of the drain contacts
+        for left, right in gates:
+            box("poly", left, a_top, right, a_top + 0.6)
+        box("poly", gates[0][0], a_top + 0.3, gates[-1][1], a_top + 0.6)
+        xg = sum(gates[0]) / 2
         box("poly", xg - 0.15, a_top + 0.27, xg + 0.15, a_top + 0.57)
         box("cont", xg - 0.08, a_top + 0.34, xg + 0.08, a_top + 0.5)
-        if l >= SHORT:
-            source_stub = (source, xs, a_top - 0.25, "up")
-        else:
-            source_stub = (source, xs, y0 + 0.25, "down")
-        for net, xt, y_from, side in [source_stub, (gate, xg, a_top + 0.27, "up"), (drain, xd, y0 + 0.25, "down")]:
+
+        stubs = [(gate, xg, a_top + 0.27, "up")]
+        for k, xt in enumerate(stripes):
+            if k % 2:
+                stubs.append((drain, xt, y0 + 0.25, "down"))
+            elif l >= SHORT:
+                stubs.append((source, xt, a_top - 0.25, "up"))
+            else:
+                stubs.append((source, xt, y0 + 0.25, "down"))
+        for net, xt, y_from, side in stubs:
+            if net in INNER:
+                inner.setdefault(net, []).append((xt, y0 + act.height() / 2))
+                continue
             bus = buses[(row_index, side, net)]
             end = bus[0] + (0.15 if side == "up" else -0.15)
             box("m1", xt - WIRE / 2, y_from, xt + WIRE / 2, end)
@@ -190,7 +246,14 @@ for row_index, (group, line) in enumerate(ROWS):
         wells.append((group, well_end or x - GAP, act_top + 1.0, y0 - 1.0))
     right_edge = max(right_edge, x - GAP)
 
-assert all(v == 0 for v in fingers_left.values()), fingers_left
+# STRING JUMPERS
+for net, ends in inner.items():
+    assert len(ends) == 2, net
+    (xa, y), (xb, _) = sorted(ends)
+    for xv in (xa, xb):
+        box("m1", xv - 0.15, y - 0.2, xv + 0.15, y + 0.2)
+        via(xv, y)
+    box("m2", xa - 0.15, y - WIRE / 2, xb + 0.15, y + WIRE / 2)
 
 # N-WELLS, one per group
 groups = {}
@@ -199,6 +262,32 @@ for group, right, upper, lower in wells:
     g[0], g[2] = max(g[0], right), lower
 for right, upper, lower in groups.values():
     box("nwell", -1.0, upper, right + 1.0, lower)
+
+# FEED CAPACITORS
+# The two MIM capacitors sit below the rows. Each plate reaches its spine on a Metal2
+# bar of its own: the top plate through a stack to TopMetal1, the bottom through a stack
+# to Metal5 and a tab of the plate.
+CAPS = [("ptat_da", 0.0), ("ptat_db", 26.0)]
+BAR = 1.0
+bars = {"ptat_da": y_cursor - 1.0, "ptat_db": y_cursor - 1.0 - BAR, "VSS": y_cursor - 1.0 - 2 * BAR}
+cap_top = bars["VSS"] - 4.0
+reach = {net: [] for net in bars}
+mim = ly.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
+to_tm1 = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal2", "t_layer": "TopMetal1",
+                                                  "vn_columns": 2, "vn_rows": 2})
+to_m5 = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal2", "t_layer": "Metal5",
+                                                 "vn_columns": 2, "vn_rows": 2})
+for net, x0 in CAPS:
+    y0 = cap_top - 20.6
+    top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(x0 + 0.6, y0)))
+    x_top, x_bottom = x0 + 10.6, x0 + 2.0
+    top.insert(pya.DCellInstArray(to_tm1.cell_index(), pya.DTrans(x_top, bars[net])))
+    box("tm1", x_top - 0.82, bars[net], x_top + 0.82, y0 + 10.0)
+    top.insert(pya.DCellInstArray(to_m5.cell_index(), pya.DTrans(x_bottom, bars["VSS"])))
+    box("m5", x_bottom - 0.35, bars["VSS"], x_bottom + 0.35, cap_top - 0.3)
+    reach[net].append(x_top)
+    reach["VSS"].append(x_bottom)
+bottom_edge = cap_top - 20.6 - 0.6
 
 # BUSES AND SPINES
 nets = sorted({key[2] for key in buses}, key=lambda n: (n not in PORTS, n.lower()))
@@ -211,7 +300,12 @@ for k, net in enumerate(nets):
             continue
         box("m2", min(xlist) - 0.15, y - WIRE / 2, xs + 0.15, y + WIRE / 2)
         for xv in xlist + [xs]:
-            box("via1", xv - 0.095, y - 0.095, xv + 0.095, y + 0.095)
+            via(xv, y)
+    if net in bars:
+        y = bars[net]
+        box("m2", min(reach[net]), y - WIRE / 2, xs + 0.15, y + WIRE / 2)
+        via(xs, y)
+        ys.append(y)
     y_hi, y_lo = max(ys) + 0.5, min(ys) - 0.5
     box("m1", xs - WIRE / 2, y_lo, xs + WIRE / 2, y_hi)
 
