@@ -56,16 +56,17 @@ PORTS = ["VDD", "VSS", "ptat_mg", "ctat_mg", "ptat_v", "ctat_v", "ptat_r", "ctat
          "ptat_tail", "ctat_tail", "VREF", "IREF", "ts0", "ts1", "ts2"]
 
 # MIRROR ARRAY, 14 columns
-# Point-symmetric about its centre: paired units sit opposite each other, mvt2a faces
-# mvt2b, and every other string is centred on its row. Dummies (D) line the edges.
+# Point-symmetric about its centre: paired units sit opposite each other, the odd unit
+# of mpv sits next to the centre, mvt2a faces mvt2b, and every other string is centred on
+# its row. Dummies (D) line the edges.
 # Well ties go in at fixed columns, at most three units apart, for the 20 um reach of LU.a.
 # A string runs across a tie on its Metal2 jumpers.
 ARRAY = [
     "D D D D D D D D D D D D D D",
     "D mit0 D",
     "D mvt2a mvt0 mit2 D",
-    "D mpv2 mpt0 mcv0 mpr0 mpm0 mpa mcm0 mcr0 mci0 mpv0 mpc mcv2 D",
-    "D mcv3 mpi0 mpv1 mci1 mcr1 mcm1 mpb mpm1 mpr1 mcv1 mct0 D D",
+    "D mcr0 mpt0 mcv0 mpr0 mpm0 mpa mpv2 mcm0 mci0 mpv0 mpc mcv2 D",
+    "D mcv3 mpi0 mpv1 mci1 mcm1 D mpb mpm1 mpr1 mcv1 mct0 mcr1 D",
     "D mvt1 mit1 mvt2b D",
     "D D D mpvh mpiq mpih D D D",
     "D D D D D D D D D D D D D D",
