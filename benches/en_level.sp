@@ -35,20 +35,29 @@ tran 50n 300u
 let vref_low = 0
 let vref_high = 1
 let iref_high = 0
+let vref_off = 1
+let vref_back = 0
 meas tran vref_low avg v(vref) from=50u to=60u
 meas tran vref_high avg v(vref) from=110u to=120u
 meas tran iref_high avg i(viref) from=110u to=120u
+meas tran vref_off avg v(vref) from=205u to=210u
+meas tran vref_back avg v(vref) from=285u to=290u
 
-* A circuit that does not run with EN at VDD gets the failing shift.
-let running = (vref_high gt 0.3) * (vref_high lt 0.7) * (iref_high gt 0.3e-6) * (iref_high lt 3e-6)
-let vref_shift_mv = 1000 * abs(vref_low - vref_high)
-if running = 0
+* Running means VREF in its window with EN at VDD, off with EN at 0.3 VDD, and back on
+* at 0.7 VDD after the steps; anything else gets the failing shift.
+let running = (vref_high gt 0.45) * (vref_high lt 0.55) * (iref_high gt 0.3e-6) * (iref_high lt 3e-6)
+let turned_off = vref_off lt 0.05
+let vref_shift_mv = 1000 * max(abs(vref_low - vref_high), abs(vref_back - vref_high))
+if running * turned_off = 0
   let vref_shift_mv = 1000
 end
 echo "vref_en_low_v = $&vref_low"
 echo "vref_en_high_v = $&vref_high"
+echo "vref_en_off_v = $&vref_off"
+echo "vref_en_back_v = $&vref_back"
 echo "vref_shift_mv = $&vref_shift_mv"
 echo "running = $&running"
+echo "turned_off = $&turned_off"
 wrdata en_level.dat @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
 .endc
 .end

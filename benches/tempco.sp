@@ -17,6 +17,9 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
+* Start the operating point from the enabled state, since the Schmitt input and the
+* start-up decisions are latches that some mismatch samples cannot find by gmin stepping.
+.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0
 
 .control
 set num_threads=1

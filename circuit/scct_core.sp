@@ -38,11 +38,12 @@ xnlb ptat_gb ptat_gb VSS VSS sg13_lv_nmos w=4u l=8u
 * FEED NODE CAPACITORS
 * Each follower closes a local loop through the stack, with its slow pole at the feed
 * node and its second pole at the SCCT gate, which carries about 1500 um2 of gate.
-* Without a capacitor the loop rang at ff and 100 C and V_PTAT swung by 40 mV. The
-* loop holds with 40 fF, and 0.6 pF leaves margin. MIM, since NMOS gate capacitors
-* here stopped the EN-cycle transient at ff and -20 C on a timestep error.
-xcda ptat_da VSS cap_cmim w=20u l=20u
-xcdb ptat_db VSS cap_cmim w=20u l=20u
+* Without a capacitor the loop rang at ff and 100 C and V_PTAT swung by 40 mV. About
+* 2 pF keeps the faster loop near 60 degrees of phase margin at ff and 100 C, where
+* 0.6 pF left 44 degrees. MIM, since NMOS gate capacitors here stopped the EN-cycle
+* transient at ff and -20 C on a timestep error.
+xcda ptat_da VSS cap_cmim w=36.5u l=36.5u
+xcdb ptat_db VSS cap_cmim w=36.5u l=36.5u
 
 * NMOS SCCT STACK
 * Unit 16u/8u in two fingers. Upper devices are ten units, so each pair has a ratio

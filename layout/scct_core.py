@@ -265,30 +265,31 @@ for right, upper, lower in groups.values():
     box("nwell", -1.0, upper, right + 1.0, lower)
 
 # FEED CAPACITORS
-# The two MIM capacitors sit below the rows. Each plate reaches its spine on a Metal2
-# bar of its own: the top plate through a stack to TopMetal1, the bottom through a stack
-# to Metal5 and a tab of the plate.
-CAPS = [("ptat_da", 0.0), ("ptat_db", 26.0)]
+# The two MIM capacitors sit over the lowest rows, which use no metal above Metal2, so
+# they cost no area. Each plate reaches its spine on a Metal2 bar of its own below the
+# rows: the top plate through a stack to TopMetal1, the bottom through a stack to Metal5
+# and a tab of the plate.
+SIDE = 36.5       # capacitor side, as in the netlist
+CAPS = [("ptat_da", 0.0), ("ptat_db", SIDE + 6.0)]
 BAR = 1.0
 bars = {"ptat_da": y_cursor - 1.0, "ptat_db": y_cursor - 1.0 - BAR, "VSS": y_cursor - 1.0 - 2 * BAR}
-cap_top = bars["VSS"] - 4.0
+cap_top = bars["ptat_da"] + 2.6 + SIDE
 reach = {net: [] for net in bars}
-mim = ly.create_cell("cmim", "SG13_dev", {"w": "20u", "l": "20u"})
+mim = ly.create_cell("cmim", "SG13_dev", {"w": f"{SIDE:g}u", "l": f"{SIDE:g}u"})
 to_tm1 = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal2", "t_layer": "TopMetal1",
                                                   "vn_columns": 2, "vn_rows": 2})
 to_m5 = ly.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal2", "t_layer": "Metal5",
                                                  "vn_columns": 2, "vn_rows": 2})
 for net, x0 in CAPS:
-    y0 = cap_top - 20.6
+    y0 = cap_top - SIDE - 0.6
     top.insert(pya.DCellInstArray(mim.cell_index(), pya.DTrans(x0 + 0.6, y0)))
-    x_top, x_bottom = x0 + 10.6, x0 + 2.0
+    x_top, x_bottom = x0 + SIDE / 2 + 0.6, x0 + 2.0
     top.insert(pya.DCellInstArray(to_tm1.cell_index(), pya.DTrans(x_top, bars[net])))
-    box("tm1", x_top - 0.82, bars[net], x_top + 0.82, y0 + 10.0)
+    box("tm1", x_top - 0.82, bars[net], x_top + 0.82, y0 + SIDE / 2)
     top.insert(pya.DCellInstArray(to_m5.cell_index(), pya.DTrans(x_bottom, bars["VSS"])))
     box("m5", x_bottom - 0.35, bars["VSS"], x_bottom + 0.35, cap_top - 0.3)
     reach[net].append(x_top)
     reach["VSS"].append(x_bottom)
-bottom_edge = cap_top - 20.6 - 0.6
 
 # BUSES AND SPINES
 nets = sorted({key[2] for key in buses}, key=lambda n: (n not in PORTS, n.lower()))
