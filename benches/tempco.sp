@@ -39,7 +39,9 @@ foreach code 0 1 2 3 4 5 6 7
   alter vt0 dc = $&v0
   alter vt1 dc = $&v1
   alter vt2 dc = $&v2
-  dc temp -20 100 5
+  * Sweep down from 100 C. The first point of a sweep is solved from scratch, and at -20 C
+  * some corners and samples found a wrong state there or failed to converge.
+  dc temp 100 -20 -5
   let vref = v(vref)
   let iref = i(viref) * 1e6
   set fname = "tempco_code{$code}.dat"

@@ -104,3 +104,7 @@ With the Schmitt input driven straight from the 10 kOhm source, `power_up` stopp
 ## Power-down current of the new start-up
 
 With the bias stack gates at VSS, `power_down` at fast_hot first read 66.6 nA. An operating point with EN low showed 12.6 nA of gate current in the 24 stack devices, 8.6 nA in the lower NMOS of the Schmitt input and about 4 nA in each single off NMOS of the decision gates. The Schmitt lower NMOS went from 1 to 3 um long (its feedback device from 2 to 6 um, to keep the trip points), and each off NMOS of the decision gates became a stack of two, which gave 53.2 nA. Gating the stack from en_off removed its gate current (40.4 nA) but stalled the EN edge of `power_up` at -20 C, and a PMOS switch above the stack stalled `en_level` at ff with wcs passives, so neither was kept.
+
+## First point of the tempco sweep
+
+With the Schmitt input and the start-up latches in place, two of 40 `tempco` samples at tt stopped on "Transient op failed, timestep too small" in the operating point, and at ff with wcs passives, 1.0 V, the sweep of one code stopped at its first point, -20 C. In other runs that first point converged to a state 30 mV off the rest of the curve, which raised that code's TC. ngspice solves the first point of a DC sweep from scratch, and the cold point is where that fails. The operating point now starts from a nodeset of the enabled state (en_on at VDD, en_off at VSS) in `tempco`, `psr` and `stability`, and `tempco` sweeps each code from 100 C down to -20 C. Both failing runs then complete, with no step above 2 mV between neighbouring points.
