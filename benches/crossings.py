@@ -41,20 +41,20 @@ def main():
     summary = []
     failed = 0
     for name, *_ in CROSSINGS:
-        for bench in BENCHES:
-            log = OUT / f"{name}.{bench}.txt"
-            done = subprocess.run(["signoff", "sim", str(copy), bench, "--corner", name],
-                                  stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-            log.write_text(done.stdout)
-            rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
-            # signoff sim exits 1 when a row misses, which a crossing is run to show.
-            if done.returncode not in (0, 1) or not rows:
-                failed += 1
-                rows.append(f"{bench}: signoff sim exited {done.returncode} with {len(rows)} rows, see {log}")
-            summary += [f"{name} {bench}: {row}" for row in rows]
-            print(f"{name} {bench}: exit {done.returncode}, {len(rows)} rows", flush=True)
+        log = OUT / f"{name}.txt"
+        done = subprocess.run(["signoff", "sim", str(copy), *BENCHES, "--corner", name, "--samples", "0",
+                               "--out", str(OUT / name)],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write_text(done.stdout)
+        rows = [line for line in done.stdout.splitlines() if line.startswith("row ")]
+        # signoff sim exits 1 when a row misses, which a crossing is run to show.
+        if done.returncode not in (0, 1) or not rows:
+            failed += 1
+            rows.append(f"signoff sim exited {done.returncode} with {len(rows)} rows, see {log}")
+        summary += [f"{name}: {row}" for row in rows]
+        print(f"{name}: exit {done.returncode}, {len(rows)} rows", flush=True)
     (OUT / "summary.txt").write_text("\n".join(summary) + "\n")
-    print(f"crossings: {len(CROSSINGS)} corners, {len(BENCHES)} benches, {failed} runs without rows; "
+    print(f"crossings: {len(CROSSINGS)} corners, {len(BENCHES)} benches, {failed} corners without rows; "
           f"rows in {OUT / 'summary.txt'}")
     return 1 if failed else 0
 
