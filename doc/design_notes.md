@@ -108,3 +108,17 @@ With the bias stack gates at VSS, `power_down` at fast_hot first read 66.6 nA. A
 ## First point of the tempco sweep
 
 With the Schmitt input and the start-up latches in place, two of 40 `tempco` samples at tt stopped on "Transient op failed, timestep too small" in the operating point, and at ff with wcs passives, 1.0 V, the sweep of one code stopped at its first point, -20 C. In other runs that first point converged to a state 30 mV off the rest of the curve, which raised that code's TC. ngspice solves the first point of a DC sweep from scratch, and the cold point is where that fails. The operating point now starts from a nodeset of the enabled state (en_on at VDD, en_off at VSS) in `tempco`, `psr` and `stability`, and `tempco` sweeps each code from 100 C down to -20 C. Both failing runs then complete, with no step above 2 mV between neighbouring points.
+
+## Split fingers moved V_PTAT
+
+Drawing each one-finger NMOS SCCT device of the first cut as two PCells of half width, to interdigitate the pairs, moved V_PTAT in `core_bias` at tt from 257.6 mV to 237.7 mV. lvs still matched, because parallel devices are merged, but the model sees the width of each finger (the same netlist with ng=2 gave 237.4 mV). The layout script draws exactly the fingers that the netlist gives, one PCell per finger, and the redrawn core interdigitates the pairs per 16u/8u unit (ABBA along the first row, BAAB along the last).
+
+## Core area and the feed capacitors
+
+The redrawn core first measured 28076 um2, against the 20000 um2 goal that was set for the first-cut core. The 23 stack units and 114 PMOS cells with their dummies need the room, so the goal was raised to 30000 um2; the budget that binds is the 0.05 mm2 of the whole macro. With the feed capacitors raised to 2 pF and placed below the rows the core grew to 31153 um2. The capacitors now sit over the lowest rows, whose routing stays on Metal1 and Metal2, and the core measures 186.5 by 125.9 um (23480 um2).
+
+## Layout script and picture
+
+- A two-finger PCell joined by one poly bar at the Activ edge would cross the drain stripe 0.07 um above its last contact, so the fingers are extended one by one and joined 0.3 um above Activ.
+- The layout picture lost most layers with the kit's layer properties loaded, and came out grey in monochrome, so the script sets its own colours. Metal5, MIM and TopMetal1 were added to show the capacitors.
+- The planted layout fault had to be made again each time the line it changes moved.
