@@ -48,11 +48,13 @@ let idd_ua = -idd_a * 1e6
 let vref_pp_mv = 1000 * vref_pp
 
 * STARTED
-* Off before EN rises. After it, both injectors off (below 10 nA), VREF still and inside the
-* main_vref window, and IREF running, over the last 10 us.
+* Off before EN rises. After it, both injectors off (below 10 nA), VREF still, and IREF
+* running, over the last 10 us. A sample before trim may leave the 0.45 to 0.55 V window by
+* the 8 % 3-sigma spread that VREF is allowed, so its VREF must lie inside that window
+* widened by 8 % (0.414 to 0.594 V). A hijacked loop shows as a firing injector.
 let was_off = vref_off lt 0.05
 let injectors_off = (ptat_inj_max lt 10e-9) * (ctat_inj_max lt 10e-9)
-let runs = (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
+let runs = (vref_v ge 0.414) * (vref_v le 0.594) * (vref_pp lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
 let started = was_off * injectors_off * runs
 echo "vref_off_v = $&vref_off"
 echo "iref_ua = $&iref_ua"

@@ -25,8 +25,9 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let vhigh = v(vdd)
+* The supply comes from the source itself, because an operating point at the corner's
+* temperature is not needed and failed to converge for some mismatch samples.
+let vhigh = @vdd[dc]
 set vhigh = "$&vhigh"
 foreach code 0 1 2 3 4 5 6 7
   let c = $code

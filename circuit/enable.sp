@@ -41,4 +41,11 @@ xscn ctat_o1 en_on ctat_cg VSS sg13_lv_nmos w=0.5u l=0.5u
 xscp ctat_o1 en_off ctat_cg VDD sg13_lv_pmos w=0.5u l=0.5u
 xccn ctat_cg en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xccp ctat_mg en_on VDD VDD sg13_lv_pmos w=1u l=0.5u
+
+* ESTIMATED WIRE LOADS
+* The regenerative nodes of the Schmitt input need their wiring capacitance, because
+* without it the flip on an EN edge stalled the transient with a timestep error.
+cw_en_in en_in VSS 5f
+cw_sp1 sp1 VSS 2f
+cw_sn1 sn1 VSS 2f
 .ends enable

@@ -18,4 +18,5 @@ cw_ctat_cg ctat_cg VSS 10f
 cw_vref VREF VSS 30f
 cw_iref IREF VSS 20f
 cw_en en_on VSS 20f
+cw_en_off en_off VSS 20f
 .ends havenref

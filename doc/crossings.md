@@ -1,6 +1,6 @@
 # Crossings
 
-The three corners of the sign-off (tt, slow_cold and fast_hot) tie the device corner to one supply, one temperature and one corner of the resistors and capacitors. The specification's ranges also allow the crossings between them, so we run the benches of every block once at each crossing below, outside CI. `make crossings` writes a copy of `signoff/havenref.toml` with these corners into `build/crossings/`, runs `signoff sim` on `power_up`, `power_down`, `stability`, `wakeup` and `tempco` at each one, and keeps every log and the row lines in `build/crossings/summary.txt`.
+The three corners of the sign-off (tt, slow_cold and fast_hot) tie the device corner to one supply, one temperature and one corner of the resistors and capacitors. The specification's ranges also allow the crossings between them, so we run the benches of every block once at each crossing below, outside CI. `make crossings` writes a copy of `signoff/havenref.toml` with these corners into `build/crossings/`, runs `signoff sim` on the benches at each one, and keeps every log and the row lines in `build/crossings/summary.txt`. The crossings that failed are held in CI by `signoff/havenref_crossings.toml`, whose rows carry the specification's limits at those corners only, so that the locked rows keep their three corners.
 
 | crossing | devices | VDD (V) | temperature (C) | rppd and MIM |
 |---|---|---|---|---|
@@ -42,3 +42,43 @@ What failed:
 - At ff_wcs_cold and fs_wcs_cold the PTAT start-up injector never released. After the EN low-high cycle of `power_up` VREF read 0.595 and 0.637 V, against 0.459 V after the supply ramp at ff_wcs_cold, yet started still printed 1. The `wakeup` run never settled there (printed 1000 us) and the TC came out at 220 ppm/C.
 - At ff with wcs resistors and 100 C, VREF fell to 0.444 V (1.32 V) and 0.442 V (1.0 V), below 0.45 V, and IREF sat at the 0.8 uA edge. The TC at the best code was 220 to 232 ppm/C.
 - The TC at ff with bcs resistors reached 142 to 146 ppm/C, close to 150.
+
+## After the fixes
+
+Run of `make crossings` on commit dd245db, 25 Dec 2026, with the core extracted from its layout and the other blocks as schematics with estimated wire loads. The benches were `power_up`, `power_down`, `stability`, `wakeup`, `tempco`, `scct_bias` and `en_level`, and mismatch was left out. A figure in bold misses its row.
+
+| crossing | main_vref | main_iref | startup | ptat_loop_pm | ctat_loop_pm | wakeup | power_down_current | vref_tc |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.5428 | 0.9889 | 1 | 70.13 | 63.22 | 30.31 | 4.053 | 74.52 |
+| ff_bcs_hot_1v0 | 0.4574 | 0.9963 | 1 | 67.05 | 70.29 | 17.37 | 48.23 | 107 |
+| ff_bcs_cold | 0.459 | 1.019 | 1 | 66.76 | 57.77 | 15.5 | 65.05 | 100 |
+| ss_bcs_cold | **0.5514** | **1.225** | **0** | 66.28 | 55.05 | 21.92 | 3.943 | 62.43 |
+| ff_wcs_cold | 0.4505 | 0.8199 | **0** | 70.32 | 63.5 | 22.12 | 65.06 | 106.9 |
+| ff_wcs_hot | **0.4439** | **0.7934** | **0** | 71.43 | 73.76 | 18.69 | 65.06 | 106.9 |
+| ff_wcs_hot_1v0 | **0.4426** | **0.7903** | **0** | 70.86 | 73.49 | 22.64 | 48.23 | 114.1 |
+| fs_wcs_cold | 0.5159 | 0.9399 | 1 | 70.83 | 64.65 | 23.72 | 29.53 | 91.82 |
+| sf_cold | 0.4828 | 0.9651 | 1 | 68.08 | 59.25 | 25.05 | 9.807 | 81.43 |
+| sf_hot | 0.4883 | 0.9594 | 1 | 68.32 | 67.63 | 17.83 | 17.37 | 79.01 |
+| fs_cold | 0.5189 | 1.038 | 1 | 68.7 | 60.04 | 22.79 | 22.61 | 82.83 |
+| fs_hot | 0.5207 | 1.023 | 1 | 69.4 | 65.07 | 16.79 | 29.53 | 82.22 |
+
+| crossing | scct_upper_saturation | scct_current_dependence | scct_ripple | en_high_level | en_mid_level |
+|---|---|---|---|---|---|
+| slow_cold | 596.1 | 9.285 | 0 | 0.2134 | 3.552 |
+| ff_bcs_hot_1v0 | 198.3 | 20.11 | 0 | 0.0053 | 2.255 |
+| ff_bcs_cold | 405.7 | 10.48 | 0.0001 | 0.001 | 1.092 |
+| ss_bcs_cold | 610.6 | 10.74 | 0 | **1000** | 3.048 |
+| ff_wcs_cold | 391.5 | 8.897 | 0 | 0.0024 | 1.192 |
+| ff_wcs_hot | 167.2 | 17.16 | 0 | **1000** | 1.586 |
+| ff_wcs_hot_1v0 | 175.3 | 17.12 | 0 | **1000** | 2.536 |
+| fs_wcs_cold | 439.8 | 9.048 | 0.0001 | 0.0026 | 1.373 |
+| sf_cold | 552.6 | 9.986 | 0 | 0.0305 | 2.603 |
+| sf_hot | 330.8 | 19.44 | 0 | 0.1511 | 1.839 |
+| fs_cold | 453.7 | 9.709 | 0 | 0.0013 | 2.702 |
+| fs_hot | 228.4 | 18.89 | 0 | 0.0069 | 1.746 |
+
+The start-up injectors now release at every crossing, and `wakeup` settles within 31 us everywhere. The upper NMOS SCCT devices keep at least 167 mV across drain and source, and the best-code TC stays at or below 114 ppm/C. What still fails:
+- VREF and IREF at the resistor crossings: 0.4439 V and 0.793 uA at ff with wcs passives and 100 C (0.4426 V and 0.790 uA at 1.0 V), 0.5514 V and 1.225 uA at ss with bcs passives and -20 C. With V_PTAT no longer following the loop current, VREF follows the PMOS threshold through V_CTAT, and the span of the crossings is wider than the window. The analysis and the three attempts are in the design notes, and rows crossing_vref and crossing_iref of `signoff/havenref_crossings.toml` hold the misses.
+- Rows startup and en_high_level at those same crossings. Their started test asks for VREF inside 0.45 to 0.55 V, so they fail with the VREF miss above and not on a start-up fault (the injector currents there are below 0.2 nA after release). At ff_wcs_cold the startup row fails only at its 100 C point.
+
+The crossings at ff_wcs_cold and fs_wcs_cold, where the injector used to hang, are held by rows crossing_startup and crossing_wakeup.
