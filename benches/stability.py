@@ -99,7 +99,7 @@ rtrim0 t0 0 10k
 cvref vref 0 10p
 viref iref 0 0.6
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0
+.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
 
 .control
 set num_threads=1

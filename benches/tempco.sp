@@ -1,6 +1,6 @@
 havenref VREF and IREF from -20 to 100 C at every trim code
 .include $ROOT/circuit/havenref.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 
 vdd vdd 0 {vdd}
 ren vdd en 10k
@@ -17,9 +17,10 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-* Start the operating point from the enabled state, since the Schmitt input and the
-* start-up decisions are latches that some mismatch samples cannot find by gmin stepping.
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0
+* Start the operating point from the enabled state and a running sink bias, since the
+* Schmitt input and the start-up decisions are latches, and the long PMOS stack of the
+* sink bias stalled gmin stepping at ff and 100 C.
+.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
 
 .control
 set num_threads=1

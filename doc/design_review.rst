@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading it against the specification and working concrete cases by hand. A second reading added the cases S1 and S2. The table keeps each fault that held for the plan, the fix now in the circuit, and the run that covers it. All figures are from the CI run named in the README, on the schematic with estimated wire loads, unless a row says otherwise.
+The plan was reviewed before any circuit was built, by reading it against the specification and working concrete cases by hand. A second reading added the cases S1 and S2, and a reading of the first cut, with runs at the corners, the crossings and under mismatch, added R11 to R17. The table keeps each fault, the fix now in the circuit, and the run that covers it. The figures of R1 to S2 are from the CI run of the first cut (commit 23af3b8, schematic with estimated wire loads); the current figures of those rows are in the README. The figures of R11 to R17 are from the CI run named in the README, with the SCCT core extracted, or from the run that the row names.
 
 .. list-table::
    :header-rows: 1

@@ -122,3 +122,7 @@ The redrawn core first measured 28076 um2, against the 20000 um2 goal that was s
 - A two-finger PCell joined by one poly bar at the Activ edge would cross the drain stripe 0.07 um above its last contact, so the fingers are extended one by one and joined 0.3 um above Activ.
 - The layout picture lost most layers with the kit's layer properties loaded, and came out grey in monochrome, so the script sets its own colours. Metal5, MIM and TopMetal1 were added to show the capacitors.
 - The planted layout fault had to be made again each time the line it changes moved.
+
+## Sink bias stack stalled the tempco operating point
+
+With the sweep starting at 100 C, `tempco` at fast_hot still stopped at the first point of one code, with "trouble with node xdut.xstart.bias_t1": gmin stepping could not settle the 24-device PMOS stack of the start-up sink bias from scratch. A nodeset of 0.3 V on the bias node and an operating-point iteration limit of 1000 let every code converge (a nodeset on every stack node, or a 1 TOhm shunt on every node, also worked). The nodeset is in `tempco`, `psr` and `stability`.
