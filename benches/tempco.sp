@@ -1,6 +1,9 @@
 havenref VREF and IREF from -20 to 100 C at every trim code
 .include $ROOT/circuit/havenref.sp
-.option method=gear reltol=1e-4 itl1=1000
+* Every code's sweep starts from a fresh operating point, and a few mismatch samples at ff
+* and 100 C still failed to find one. A 1 TOhm shunt on every node moves VREF by at most
+* 19 uV at tt and lets every one converge.
+.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 vdd vdd 0 {vdd}
 ren vdd en 10k

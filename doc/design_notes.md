@@ -126,3 +126,5 @@ The redrawn core first measured 28076 um2, against the 20000 um2 goal that was s
 ## Sink bias stack stalled the tempco operating point
 
 With the sweep starting at 100 C, `tempco` at fast_hot still stopped at the first point of one code, with "trouble with node xdut.xstart.bias_t1": gmin stepping could not settle the 24-device PMOS stack of the start-up sink bias from scratch. A nodeset of 0.3 V on the bias node and an operating-point iteration limit of 1000 let every code converge (a nodeset on every stack node, or a 1 TOhm shunt on every node, also worked). The nodeset is in `tempco`, `psr` and `stability`.
+
+With both aids in place, one of 40 `tempco` samples at fast_hot still stopped at a fresh operating point, this time at a node of the R1 chain. A shunt of 1 TOhm from every node to ground (rshunt) lets that sample converge and moves VREF by at most 19 uV across the tt sweep against the run without it, well below a TC step. The shunt is set in `tempco` alone, whose eight fresh operating points per sample are where the failures were.
