@@ -72,3 +72,80 @@ The plan was reviewed before any circuit was built, by reading it against the sp
      - major
      - Already in the first cut. Each injector charges the NMOS stage gate from VDD, so the NMOS stage pulls the master gate down and recharges Cc from both plates.
      - Row wakeup reads 13.9, 16.2 and 12.0 us at tt, slow_cold and fast_hot.
+   * - R11
+     - VREF TC at fast_hot read 146.2 ppm/C at its best code, against 150. At ff and 100 C the diode-connected upper devices of the NMOS SCCT kept only 62 to 77 mV across drain and source, about 2 U_T, so they left saturation and bent V_PTAT, and the lower devices ran in moderate inversion.
+     - major
+     - Every NMOS SCCT device is the same 16u/8u unit, the upper devices are ten units, and each SCCT gate is driven from its upper drain by a source follower with a diode load, so the upper devices keep their drain well above their gate. A 2 pF MIM capacitor on each feed node keeps the follower loop stable (C1).
+     - Row vref_tc reads 78.1, 74.7 and 100.0 ppm/C at tt, slow_cold and fast_hot in the CI run named in the README, with the core extracted. ``make crossings`` (after the fixes) reads 62 to 114 ppm/C at the twelve crossings, against 220 to 232 ppm/C at ff with wcs passives before. Row scct_upper_saturation reads at least 190 mV at the three corners and 167 mV at ff with wcs passives and 100 C.
+   * - R12
+     - The best trim code was 2 or 3 at every corner against a nominal code of 4, so a sample whose flat point fell below code 0 could not be trimmed. The 0.15 um IREF trim legs carried 0.061 to 0.106 of a unit across the corners against 0.075 designed.
+     - minor
+     - The flat point sits between codes 3 and 4 at tt. Every fractional and trim leg is a series string of 2u/8u units (the VREF LSB is a string of six, the IREF LSB a string of twelve), which holds its ratio within 1.5 % across the corners, and the trim switches are 1u/0.3u.
+     - ``tempco`` picks code 3 at tt, 3 at slow_cold and 4 at fast_hot. Rows vref_tc_trimmed and best_code_range, 40 mismatch samples at each of the three corners in the CI run: every sample meets 150 ppm/C at its own best code (72 to 89, 62 to 79 and 91 to 120 ppm/C at tt, slow_cold and fast_hot), with best codes 3 to 4, 2 to 3 and 4 to 5.
+   * - R13
+     - VREF amplifies supply ripple near 140 kHz at every corner (``psrr_worst_db`` of -1.0, -0.7 and -1.5 dB on the first cut).
+     - major (outside the specification's rows)
+     - Not fixed yet. The structure that removes the peak and its own row on ``psr.psrr_worst_db`` are on the pending list.
+     - ``psr`` prints psrr_worst_db at every corner; no row holds it yet.
+   * - R14
+     - The PTAT start-up injector never released at ff or fs devices with wcs passives, -20 C and 1.32 V: after an EN cycle VREF read 0.595 and 0.637 V, and ``wakeup`` never settled. The sink had its gates at VDD and grew with fast NMOS, cold and high supply.
+     - blocker
+     - Each sink is mirrored from a shared bias set by a stack of 24 long PMOS devices, so it follows neither the NMOS corner nor the NMOS gate drive. The sense copy is one master unit, and a second sink unit switches in while the injector fires, so the decision has a hysteresis of two to one. The injector is 0.5u/8u.
+     - Rows crossing_startup and crossing_wakeup of ``signoff/havenref_crossings.toml`` at ff_wcs_cold and fs_wcs_cold, in the CI run: started = 1 at both, and wake-up in 22.1 and 23.7 us. ``make crossings`` (after the fixes): every injector current below 0.03 nA after release at every crossing, ``wakeup`` 15.5 to 30.3 us.
+   * - R15
+     - ``started`` passed the hijacked loops of R14, a 45 mV oscillation and a 24 % step between the ramp and the EN cycle, because it only checked VREF in 0.3 to 0.7 V and IREF in 0.3 to 3 uA.
+     - major
+     - ``power_up`` and ``spread`` call a run started only if both injector drain currents are below 10 nA over the last 10 us, VREF moves less than 1 mV peak to peak there and lies inside 0.45 to 0.55 V, and (in ``power_up``) the VREF after the ramp and after the EN cycle agree within 2 mV. In ``spread`` the window is widened by the 8 % 3-sigma spread that VREF may have before trim (0.414 to 0.594 V), because with the plain window 5 of 120 samples at slow_cold that had started (VREF near 0.551 V, still, injectors off) printed started = 0; a hijacked loop is still caught there by its injector current.
+     - Rows startup and spread_startup read 1 at every corner in the CI run. The planted faults ptat_ota_inputs_swapped and startup_injectors_on_enable still fail row startup in the faults check of that run.
+   * - R16
+     - The lower NMOS SCCT devices ran in moderate inversion, so V_PTAT followed the loop current and with it the absolute rppd value. At ff with wcs passives and 100 C VREF read 0.444 V (0.442 V at 1.0 V), below 0.45 V, and IREF 0.807 uA.
+     - major
+     - As R11. V_PTAT now moves 9 to 20 mV for twice the current (``scct_bias``), against 42 to 105 mV before. VREF then follows the PMOS threshold through V_CTAT instead, which no sizing of the PMOS SCCT removed in three recorded attempts, so the resistor crossings stay a listed miss.
+     - Row scct_current_dependence reads 12.9, 9.3 and 20.2 mV at tt, slow_cold and fast_hot in the CI run. Rows crossing_vref and crossing_iref of ``signoff/havenref_crossings.toml`` in the CI run: VREF 0.4426 to 0.5514 V and IREF 0.790 to 1.225 uA over the three resistor crossings, against 0.45 to 0.55 V and 0.8 to 1.2 uA. They are on the pending list with their best figures and attempt records.
+   * - R17
+     - At fast_hot EN held at 0.7 VDD left VREF 10 mV low and the injectors half on, because the first EN inverter was strongly skewed and drove the clamps directly.
+     - minor
+     - EN enters a Schmitt trigger (up at 0.52 to 0.59 VDD, down at 0.38 to 0.45 VDD) behind a 150 fF input capacitor, and two full-swing inverters drive the switches and clamps.
+     - Rows en_high_level (VREF at 0.7 VDD against VDD) and en_mid_level (longest run of injector pulses while EN steps between 0.3 and 0.7 VDD) of ``en_level`` read 0.0017, 0.2141 and 0.0045 mV and 1.92, 3.55 and 1.45 us at tt, slow_cold and fast_hot in the CI run.
+
+Review of the start-up and SCCT change
+--------------------------------------
+
+The new start-up, EN input, NMOS SCCT and leg strings were reviewed as the plan was: a reader who had no part in them got the specification, the plan and the diff of the netlists and start-up tests, worked cases through them with decks of its own, and reported the faults below. Parts outside the diff (the Miller capacitor, the CTAT half) were estimated in that reading, so its whole-loop figures are indicative. The fixes and the runs that cover them are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The follower loop through the NMOS SCCT had about 44 degrees of phase margin at ff, 1.32 V, 100 C with a 0.6 pF feed capacitor (crossing at 0.84 MHz), and a 10 nA step into the feed node overshot by 56 %. The netlist comment claimed that 40 fF was enough, which gave 7 degrees.
+     - major
+     - The feed capacitors are 36.5 um squares of cap_cmim (about 2 pF), which the reading put at 62.5 degrees at fast_hot, and the comment is corrected. They are drawn over the lowest rows of the core.
+     - Row scct_ripple (peak-to-peak V_PTAT with the loops settled) reads 0.0 mV at the three corners in the CI run and at most 0.0001 mV at the crossings. No row measures the follower loop's margin directly.
+   * - C2
+     - With EN low at ff, 1.32 V, 100 C the changed blocks draw about 43 nA: gate current of the 24-device bias stack, the 0.25 um followers with 1.32 V across them, and the Schmitt input. The plan budgets 10 nA for the whole macro.
+     - major
+     - None yet. The whole macro stays under the 100 nA limit, and the gating that would remove the stack's gate current stalled the EN-edge transients (see the design notes). We now budget 65 nA at ff and 100 C.
+     - Row power_down_current reads 16.8, 4.1 and 65.1 nA at tt, slow_cold and fast_hot at 100 C in the CI run, and at most 65.1 nA at the crossings.
+   * - C3
+     - The PMOS strings raise the load on the PTAT master gate from about 17 to 57 unit gates, which moves the master gate pole from 474 to 204 kHz at tt, below three times the loop crossover.
+     - minor
+     - None. Pole splitting by the Miller capacitor hides most of it, and the loops keep their margin.
+     - Rows ptat_loop_pm and ctat_loop_pm read 68.6, 70.1 and 67.6 degrees (PTAT) and 60.5, 63.2 and 70.6 degrees (CTAT) at tt, slow_cold and fast_hot in the CI run, with the core extracted, and at least 55 degrees at the crossings.
+   * - C4
+     - ``en_level`` measured only at EN of 0.7 VDD and VDD, with the old 0.3 to 0.7 V running window, so a circuit with a dead CTAT loop (VREF near 0.31 V) would pass, and the steps down to 0.3 VDD and back were never checked.
+     - minor
+     - ``en_level`` now needs VREF inside 0.45 to 0.55 V with EN at VDD, VREF below 0.05 V with EN at 0.3 VDD, and takes the larger shift of the 0.7 VDD levels before and after the steps.
+     - Rows en_high_level and en_mid_level in the CI run, as in R17.
+   * - C5
+     - The estimated wire loads of the master gates were removed from the top level, so a schematic-only run of the core lacks them.
+     - minor
+     - None. The sign-off simulates the extracted core, which carries 475 fF on ptat_mg and 184 fF on ctat_mg, and a schematic run is only a design aid.
+     - Every row of ``signoff/havenref.toml`` in the CI run uses the extracted core.
+
+Cases that the reading worked through without a fault: the sink bias over 30 corner points (one sink 3.7 to 15.2 nA against a running sense copy of 0.19 to 0.34 uA), the follower headroom at 12 corners (worst feed source-drain voltage 0.215 V), the string ratios (within 0.7 %, 1.1 % at fs and hot), the Schmitt trip points, start-up with EN toggled during the injector pulse and during settling, supply ramps of 0.2 and 2 ms with EN tied to VDD, and the started test of the benches (an injector's off current of 28 pA at ff and 100 C against the 10 nA threshold).

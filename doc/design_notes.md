@@ -128,3 +128,7 @@ The redrawn core first measured 28076 um2, against the 20000 um2 goal that was s
 With the sweep starting at 100 C, `tempco` at fast_hot still stopped at the first point of one code, with "trouble with node xdut.xstart.bias_t1": gmin stepping could not settle the 24-device PMOS stack of the start-up sink bias from scratch. A nodeset of 0.3 V on the bias node and an operating-point iteration limit of 1000 let every code converge (a nodeset on every stack node, or a 1 TOhm shunt on every node, also worked). The nodeset is in `tempco`, `psr` and `stability`.
 
 With both aids in place, one of 40 `tempco` samples at fast_hot still stopped at a fresh operating point, this time at a node of the R1 chain. A shunt of 1 TOhm from every node to ground (rshunt) lets that sample converge and moves VREF by at most 19 uV across the tt sweep against the run without it, well below a TC step. The shunt is set in `tempco` alone, whose eight fresh operating points per sample are where the failures were.
+
+## Mismatch samples that started but printed started = 0
+
+With the stricter start-up test, `spread` at slow_cold printed started = 0 for 5 of 40 samples (row spread_startup), although each had both injectors off and a still VREF. Their VREF sat near 0.551 V, just above the 0.55 V of the main window, because the sign-off corner itself reads 0.543 V and a sample before trim may move by its mismatch. The window of the start-up test in `spread` is now the main window widened by the 8 % 3-sigma spread that the specification allows before trim (0.414 to 0.594 V), and a hijacked loop still fails the test through its injector current.
