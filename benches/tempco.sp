@@ -20,9 +20,9 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-* Start the operating point from the enabled state and a running sink bias, since the
-* Schmitt input and the start-up decisions are latches, and the long PMOS stack of the
-* sink bias stalled gmin stepping at ff and 100 C.
+* Start the first point of each sweep from the enabled state and a running sink bias,
+* since the Schmitt input and the start-up decisions are latches, and the long PMOS stack
+* of the sink bias stalled gmin stepping at ff and 100 C.
 .nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
 
 .control
