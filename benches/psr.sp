@@ -1,4 +1,4 @@
-havenref supply rejection at 1 kHz
+havenref supply rejection from 10 Hz to 10 MHz
 .include $ROOT/circuit/havenref.sp
 .option method=gear reltol=1e-4
 
@@ -36,6 +36,8 @@ let running = op1.running
 * A dead operating point rejects the supply perfectly, so it must not pass.
 if running = 0
   let psrr_1k_db = 0
+  let psrr_100k_db = 0
+  let psrr_worst_db = 0
 end
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "running = $&running"

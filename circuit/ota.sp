@@ -25,11 +25,13 @@ xm5a mg cg m5s VSS sg13_lv_nmos w=4u l=2u
 xm5b m5s cg m5f VSS sg13_lv_nmos w=4u l=2u
 xm5f m5f en_on VSS VSS sg13_lv_nmos w=0.5u l=1u
 
-* MILLER COMPENSATION
-* The NMOS stage drives the diode master, so its gain is near one and Cc mostly loads cg:
-* fu = gm1 A2 / (2 pi Cc) lands at 150 to 300 kHz with about 5 pF.
-xcc cg cz cap_cmim w=57u l=57u
-* Rz of about 80 kOhm, 1.5 to 2 times 1/gm of the NMOS stage, puts a left-half-plane zero
-* near 0.5 MHz that lifts the phase lost to the master gate and resistor node poles.
-xrz cz mg VSS rppd w=1u l=300u
+* COMPENSATION
+* The dominant pole sits at cg, with its capacitor returned to VSS. A Miller capacitor from
+* cg to mg made the NMOS stage a diode to VSS from about 10 kHz up, working against the
+* master's diode to VDD, so the mirror gates fell behind VDD and VREF amplified supply
+* ripple near 100 kHz by up to 2.6 dB. About 15 pF sets fu near 100 kHz in the PTAT loop and
+* 60 to 450 kHz in the CTAT loop, whose resistor-leg gain is about three times higher.
+* Rz of about 26 kOhm adds a zero near 0.4 MHz against the pole of the CTAT resistor node.
+xrz cg cz VSS rppd w=1u l=100u
+xcc cz VSS cap_cmim w=100u l=100u
 .ends ota
