@@ -132,3 +132,9 @@ With both aids in place, one of 40 `tempco` samples at fast_hot still stopped at
 ## Mismatch samples that started but printed started = 0
 
 With the stricter start-up test, `spread` at slow_cold printed started = 0 for 5 of 40 samples (row spread_startup), although each had both injectors off and a still VREF. Their VREF sat near 0.551 V, just above the 0.55 V of the main window, because the sign-off corner itself reads 0.543 V and a sample before trim may move by its mismatch. The window of the start-up test in `spread` is now the main window widened by the 8 % 3-sigma spread that the specification allows before trim (0.414 to 0.594 V), and a hijacked loop still fails the test through its injector current.
+
+## Supply ripple through the Miller capacitor
+
+With Miller compensation from the NMOS stage gate (cg) to the master gate (mg), VREF amplified supply ripple by 1.5, 0.8 and 2.6 dB near 100 kHz at tt, slow_cold and fast_hot, and rejected only 31 to 32 dB at 1 kHz. An AC run of the supply into the source-gate voltage of the mirrors showed the cause. Above about 10 kHz the Miller capacitor ties cg to mg, so the NMOS stage acts as a diode from mg to VSS. It works against the master's diode to VDD, and the mirror gates keep only part of the supply ripple, so every output leg turns it into current. VREF gains about 14 dB on top of that, because its legs run at a gm/I near 15 into R2.
+
+The capacitor now runs from cg to VSS through Rz, so mg has only VDD-referenced loads above the loop bandwidth. With a plain 10 pF the CTAT loop kept only 34 degrees at slow_cold, since its resistor leg has about three times the gain of the PTAT leg and its crossing moved up to 430 kHz, near the pole of the CTAT resistor node. A larger capacitor (20 pF) gave 56 degrees, and 15 pF with about 26 kOhm in series gives 72 to 86 degrees in both loops at the three corners. A series Rz of 100 kOhm or more pushed the CTAT crossing past 1 MHz and took its margin to 38 degrees and below. The worst rejection from 10 Hz to 10 MHz is now 24 to 26 dB, 1 kHz reads 42 to 52 dB, and wake-up fell to 8.5 to 20.7 us, since the master gate no longer drags the compensation capacitor with it.
