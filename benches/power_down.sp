@@ -2,9 +2,12 @@ havenref supply current with EN low
 .include $ROOT/circuit/havenref.sp
 .option method=gear reltol=1e-4
 
-* START, THEN EN LOW AT 60 US
+* START, THEN EN LOW AT 150 US
+* A start from the supply ramp with EN high takes up to about 80 us at ss, 1.0 V and 100 C,
+* because the injector lets go at a few nanoamperes there and the OTA then charges its
+* compensation capacitor from a tail current that grows with the loop.
 vdd vdd 0 pwl(0 0 10u {vdd})
-ven enx 0 pwl(0 0 10u {vdd} 60u {vdd} 60.2u 0)
+ven enx 0 pwl(0 0 10u {vdd} 150u {vdd} 150.2u 0)
 ren enx en 10k
 vt2 t2x 0 pwl(0 0 10u {vdd})
 rt2 t2x t2 10k
@@ -21,16 +24,16 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 .control
 set num_threads=1
 save v(vref) i(vdd) i(viref) @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] @n.xdut.xenable.xccp.nsg13_lv_pmos[ids] @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] @n.xdut.xenable.xccn.nsg13_lv_nmos[ids]
-tran 0.1u 200u
-meas tran vref_on avg v(vref) from=50u to=60u
-meas tran iref_on avg i(viref) from=50u to=60u
-meas tran idd_a avg i(vdd) from=150u to=200u
-meas tran vref_off find v(vref) at=200u
-meas tran iref_off_a avg i(viref) from=150u to=200u
-meas tran ptat_clamp_a avg @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] from=150u to=200u
-meas tran ctat_clamp_a avg @n.xdut.xenable.xccp.nsg13_lv_pmos[ids] from=150u to=200u
-meas tran ptat_gate_clamp_a avg @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] from=150u to=200u
-meas tran ctat_gate_clamp_a avg @n.xdut.xenable.xccn.nsg13_lv_nmos[ids] from=150u to=200u
+tran 0.1u 300u
+meas tran vref_on avg v(vref) from=140u to=150u
+meas tran iref_on avg i(viref) from=140u to=150u
+meas tran idd_a avg i(vdd) from=250u to=300u
+meas tran vref_off find v(vref) at=300u
+meas tran iref_off_a avg i(viref) from=250u to=300u
+meas tran ptat_clamp_a avg @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] from=250u to=300u
+meas tran ctat_clamp_a avg @n.xdut.xenable.xccp.nsg13_lv_pmos[ids] from=250u to=300u
+meas tran ptat_gate_clamp_a avg @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] from=250u to=300u
+meas tran ctat_gate_clamp_a avg @n.xdut.xenable.xccn.nsg13_lv_nmos[ids] from=250u to=300u
 
 * A circuit that never ran proves nothing about its power-down.
 let ran = (vref_on gt 0.3) * (vref_on lt 0.7) * (iref_on gt 0.3e-6) * (iref_on lt 3e-6)

@@ -89,7 +89,7 @@ def deck(loop, net, copy, header, netlist, vdd):
 .include "{header}"
 .include "{netlist}"
 .include "{copy}"
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 
 vdd vdd 0 {vdd}
 ren en vdd 10k
@@ -99,7 +99,7 @@ rtrim0 t0 0 10k
 cvref vref 0 10p
 viref iref 0 0.6
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
+.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3 v(xdut.ptat_cg)=0.25 v(xdut.ctat_cg)=0.25
 
 .control
 set num_threads=1

@@ -32,6 +32,8 @@ xm5f m5f en_on VSS VSS sg13_lv_nmos w=0.5u l=1u
 * ripple near 100 kHz by up to 2.6 dB. About 15 pF sets fu near 100 kHz in the PTAT loop and
 * 60 to 450 kHz in the CTAT loop, whose resistor-leg gain is about three times higher.
 * Rz of about 26 kOhm adds a zero near 0.4 MHz against the pole of the CTAT resistor node.
-xrz cg cz VSS rppd w=1u l=100u
-xcc cz VSS cap_cmim w=100u l=100u
+* Two MIM squares, since the PDK allows at most 5625 um2 in one MIM device.
+xcc0 cg cz cap_cmim w=71u l=71u
+xcc1 cg cz cap_cmim w=71u l=71u
+xrz cz VSS VSS rppd w=1u l=100u
 .ends ota
