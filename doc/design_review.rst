@@ -83,10 +83,10 @@ The plan was reviewed before any circuit was built, by reading it against the sp
      - The flat point sits between codes 3 and 4 at tt. Every fractional and trim leg is a series string of 2u/8u units (the VREF LSB is a string of six, the IREF LSB a string of twelve), which holds its ratio within 1.5 % across the corners, and the trim switches are 1u/0.3u.
      - ``tempco`` picks code 3 at tt, 3 at slow_cold and 4 at fast_hot. Rows vref_tc_trimmed and best_code_range, 40 mismatch samples at each of the three corners in the CI run: every sample meets 150 ppm/C at its own best code (72 to 89, 62 to 79 and 91 to 120 ppm/C at tt, slow_cold and fast_hot), with best codes 3 to 4, 2 to 3 and 4 to 5.
    * - R13
-     - VREF amplifies supply ripple near 140 kHz at every corner (``psrr_worst_db`` of -1.0, -0.7 and -1.5 dB on the first cut).
+     - VREF amplifies supply ripple near 140 kHz at every corner (``psrr_worst_db`` of -1.0, -0.7 and -1.5 dB on the first cut, -1.5, -0.8 and -2.6 dB with the core extracted). The Miller capacitor from the NMOS stage gate to the master gate made the stage a diode to VSS above about 10 kHz, so the mirror gates kept only part of the ripple.
      - major (outside the specification's rows)
-     - Not fixed yet. The structure that removes the peak and its own row on ``psr.psrr_worst_db`` are on the pending list.
-     - ``psr`` prints psrr_worst_db at every corner; no row holds it yet.
+     - The compensation capacitor (15 pF, two MIM squares) now runs from the stage gate to VSS through 26 kOhm, and the master gate has only VDD-referenced loads above the loop bandwidth. Reviewed as an architecture change (D1 to D5 below).
+     - Own row psr_all_frequencies (``psr.psrr_worst_db`` at least 10 dB at every corner) in the CI run. ``signoff sim`` on commit 8858d7e printed 25.7, 24.1 and 25.6 dB at tt, slow_cold and fast_hot, 24.1 to 27.9 dB at ss_bcs_cold, ff_wcs_hot and fs_wcs_cold, and 42 to 52 dB at 1 kHz.
    * - R14
      - The PTAT start-up injector never released at ff or fs devices with wcs passives, -20 C and 1.32 V: after an EN cycle VREF read 0.595 and 0.637 V, and ``wakeup`` never settled. The sink had its gates at VDD and grew with fast NMOS, cold and high supply.
      - blocker
@@ -135,7 +135,7 @@ The new start-up, EN input, NMOS SCCT and leg strings were reviewed as the plan 
    * - C3
      - The PMOS strings raise the load on the PTAT master gate from about 17 to 57 unit gates, which moves the master gate pole from 474 to 204 kHz at tt, below three times the loop crossover.
      - minor
-     - None. Pole splitting by the Miller capacitor hides most of it, and the loops keep their margin.
+     - None at the time, since pole splitting by the Miller capacitor hid most of it. The Miller capacitor is gone since D1 to D5, and the loops set their crossing below the master gate pole with a grounded capacitor.
      - Rows ptat_loop_pm and ctat_loop_pm read 68.6, 70.1 and 67.6 degrees (PTAT) and 60.5, 63.2 and 70.6 degrees (CTAT) at tt, slow_cold and fast_hot in the CI run, with the core extracted, and at least 55 degrees at the crossings.
    * - C4
      - ``en_level`` measured only at EN of 0.7 VDD and VDD, with the old 0.3 to 0.7 V running window, so a circuit with a dead CTAT loop (VREF near 0.31 V) would pass, and the steps down to 0.3 VDD and back were never checked.
@@ -149,3 +149,45 @@ The new start-up, EN input, NMOS SCCT and leg strings were reviewed as the plan 
      - Every row of ``signoff/havenref.toml`` in the CI run uses the extracted core.
 
 Cases that the reading worked through without a fault: the sink bias over 30 corner points (one sink 3.7 to 15.2 nA against a running sense copy of 0.19 to 0.34 uA), the follower headroom at 12 corners (worst feed source-drain voltage 0.215 V), the string ratios (within 0.7 %, 1.1 % at fs and hot), the Schmitt trip points, start-up with EN toggled during the injector pulse and during settling, supply ramps of 0.2 and 2 ms with EN tied to VDD, and the started test of the benches (an injector's off current of 28 pA at ff and 100 C against the 10 nA threshold).
+
+Review of the compensation change
+---------------------------------
+
+The grounded compensation capacitor of R13 changes both loops, so it was reviewed as the plan was: a reader who had no part in it got the specification, the plan and the diff of the OTA, the ``psr`` bench and the configuration, worked cases through it by hand and with two small decks on the PDK's devices, and reported the faults below. The fixes and the runs that cover them are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One 100 by 100 um MIM device is 10000 um2, and the PDK allows at most 5625 um2 in one MIM device (MIM.g), so each OTA would break a foundry rule once drawn.
+     - major
+     - Two 71 by 71 um MIM devices in parallel (15.1 pF at typical). Phase margins and rejection moved by less than 0.3 degrees and 0.1 dB.
+     - ``signoff sim`` of ``stability`` and ``psr`` on commit 8858d7e. The OTA is not drawn, so no DRC runs on it.
+   * - D2
+     - The diff did not show that ``psr`` prints ``psrr_worst_db`` on its running path, so the new row might have no figure.
+     - none (not a fault)
+     - None needed. The bench prints it from the largest VREF gain between 10 Hz and 10 MHz, and the change also forces it to 0 when the circuit is not running.
+     - Row psr_all_frequencies in the CI run.
+   * - D3
+     - The 10 pF load and R2 put a pole at 58 to 70 kHz on VREF, which hides supply gain above 1 MHz. A lighter load on VREF would show more ripple there.
+     - minor
+     - None. The specification holds the rejection with 10 pF on VREF, and the datasheet gives the PSR curve at that load.
+     - Datasheet PSR curve.
+   * - D4
+     - The plan still describes Miller compensation (its sizing rule, a crossing of 150 to 300 kHz, and a start-up that recharges the Miller capacitor), and the new capacitors take about 20000 um2 outside the drawn core. At slow_cold the CTAT crossing (426 kHz) lies above the Rz zero (343 kHz at wcs), so that loop relies on the zero.
+     - minor
+     - The compensation here supersedes the plan's. The loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) at the three corners and the twelve crossings, with gain margins of 23 dB or more at the three corners.
+     - Rows ptat_loop_pm and ctat_loop_pm in the CI run, and ``signoff sim`` of ``stability`` at the twelve crossings on commit 8858d7e.
+   * - D5
+     - The injector lets go at a few nanoamperes, and the OTA must then charge three times the old capacitance from a tail current that grows with the loop. Found in our own runs after the reading: with EN tied high, VREF settled 80.6 us after the supply ramp at ss, 1.0 V and 100 C, against 14.9 us before the change. ``power_down`` checked for a running circuit at 50 to 60 us and failed there.
+     - major
+     - None in the circuit yet. Wake-up from EN is not slowed (at most 22.3 us over -20 to 100 C at the three corners), because the full supply sets a larger injector threshold. ``power_down`` now checks at 140 to 150 us, and the new ``power_on`` bench records the time for the datasheet.
+     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Rows startup (VREF checked 70 us after a 20 us ramp) and power_down_current in the CI run.
+
+Cases that the reading worked through without a fault: the passive corners of Rz and the capacitor (their product moves the zero and the crossing together), the discharge of the capacitor with EN low (under 0.5 us through Rz), the charge it needs on the EN edge (1.3 to 1.45 times the Miller capacitor's), the rejection at 1 kHz at the weakest crossing (about 44 dB), power-down current, and the noise of Rz referred to the OTA input (about 12 nV/rtHz at 10 kHz).

@@ -138,3 +138,7 @@ With the stricter start-up test, `spread` at slow_cold printed started = 0 for 5
 With Miller compensation from the NMOS stage gate (cg) to the master gate (mg), VREF amplified supply ripple by 1.5, 0.8 and 2.6 dB near 100 kHz at tt, slow_cold and fast_hot, and rejected only 31 to 32 dB at 1 kHz. An AC run of the supply into the source-gate voltage of the mirrors showed the cause. Above about 10 kHz the Miller capacitor ties cg to mg, so the NMOS stage acts as a diode from mg to VSS. It works against the master's diode to VDD, and the mirror gates keep only part of the supply ripple, so every output leg turns it into current. VREF gains about 14 dB on top of that, because its legs run at a gm/I near 15 into R2.
 
 The capacitor now runs from cg to VSS through Rz, so mg has only VDD-referenced loads above the loop bandwidth. With a plain 10 pF the CTAT loop kept only 34 degrees at slow_cold, since its resistor leg has about three times the gain of the PTAT leg and its crossing moved up to 430 kHz, near the pole of the CTAT resistor node. A larger capacitor (20 pF) gave 56 degrees, and 15 pF with about 26 kOhm in series gives 72 to 86 degrees in both loops at the three corners. A series Rz of 100 kOhm or more pushed the CTAT crossing past 1 MHz and took its margin to 38 degrees and below. The worst rejection from 10 Hz to 10 MHz is now 24 to 26 dB, 1 kHz reads 42 to 52 dB, and wake-up fell to 8.5 to 20.7 us, since the master gate no longer drags the compensation capacitor with it.
+
+## Slower power-on with EN tied high
+
+The grounded compensation capacitor slowed the start from a supply ramp with EN tied high. At ss, 1.0 V and 100 C VREF settled 80.6 us after the ramp, against 14.9 us with the Miller capacitor. During the ramp the start-up sink runs from a low supply and lets the injector go at a few nanoamperes. The OTA then has to charge 15 pF from a tail current that grows only with the loop itself, where the Miller capacitor used to pull the master gate down with the stage gate. The wake-up from EN is not slowed (22.3 us there), since the sink then runs from the full supply. `power_down` now waits until 140 us before it checks that the circuit runs, and the `power_on` bench records the time for the datasheet. A start-up sink that holds its threshold at low supply would remove the delay, and was not tried.
