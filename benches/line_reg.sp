@@ -19,6 +19,8 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vref) i(viref)
 tran 0.1u 260u
 meas tran vcorner avg v(vref) from=50u to=60u
@@ -43,5 +45,17 @@ echo "vref_corner_vdd_v = $&vcorner"
 echo "vref_1v0_v = $&v100"
 echo "vref_1v32_v = $&v132"
 echo "iref_pct_per_v = $&iref_pct_per_v"
+
+* VREF AGAINST SUPPLY
+setplot new
+let supply = 1.0 + 0.08 * vector(5)
+let vref = vector(5)
+let vref[0] = tran1.v100
+let vref[1] = tran1.v108
+let vref[2] = tran1.v116
+let vref[3] = tran1.v124
+let vref[4] = tran1.v132
+setscale supply
+wrdata line_reg.dat vref
 .endc
 .end

@@ -21,6 +21,8 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vref_dc = v(vref)
 let iref_dc = i(viref)
@@ -29,6 +31,8 @@ ac dec 20 10 10meg
 meas ac gain_1k find vdb(vref) at=1k
 meas ac gain_100k find vdb(vref) at=100k
 meas ac gain_worst max vdb(vref) from=10 to=10meg
+let gain_db = vdb(vref)
+wrdata psr.dat gain_db
 let psrr_1k_db = -gain_1k
 let psrr_100k_db = -gain_100k
 let psrr_worst_db = -gain_worst
