@@ -132,3 +132,11 @@ With both aids in place, one of 40 `tempco` samples at fast_hot still stopped at
 ## Mismatch samples that started but printed started = 0
 
 With the stricter start-up test, `spread` at slow_cold printed started = 0 for 5 of 40 samples (row spread_startup), although each had both injectors off and a still VREF. Their VREF sat near 0.551 V, just above the 0.55 V of the main window, because the sign-off corner itself reads 0.543 V and a sample before trim may move by its mismatch. The window of the start-up test in `spread` is now the main window widened by the 8 % 3-sigma spread that the specification allows before trim (0.414 to 0.594 V), and a hijacked loop still fails the test through its injector current.
+
+## Noise of the rppd resistors
+
+Before trusting `noise`, we checked that the kit's rppd makes noise in `.noise` at all, since its model is the r3_cmc OSDI module. One 1u by 23u unit fed with 1 uA (`tests/cases/rppd_noise.sp`, run by `tests/test_datasheet.py` at tt and 27 C) reads 5979 Ohm and 9.9554 nV/rtHz at 1 MHz, which is sqrt(4kTR) within 0.01 %. The unit also shows flicker noise under its bias current, 9.97 nV/rtHz at 1 kHz and 11.5 nV/rtHz at 10 Hz.
+
+## Noise analysis that stopped on its operating point
+
+The first `noise` deck stopped at tt with "Too many iterations without convergence", although the `op` just before it had converged through source stepping. The noise analysis solves its own operating point, and with no AC value on its input source it stopped without the gmin and source stepping fallbacks. The supply, which is the noise input, now carries `ac 1`, as in `psr`, and the analysis converges through the same fallbacks as the `op`.
