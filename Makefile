@@ -5,6 +5,7 @@
 #   make layout_png  retake the committed picture of the drawn core
 #   make netlist  retype the generated resistor bank
 #   make crossings  each block's benches at the device, supply and passive crossings, outside CI
+#   make datasheet_plots  the datasheet's curves and run record, outside CI
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -13,8 +14,11 @@ KLAYOUT_TECH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/havenref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUT := build/characterise
+DATASHEET_OUT ?= build/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_FLAGS ?=
 
-.PHONY: all characterise test pytest own_rules signoff pending netlist gds layout_png crossings
+.PHONY: all characterise test pytest own_rules signoff pending netlist gds layout_png crossings datasheet_plots
 
 all: characterise
 
@@ -55,3 +59,8 @@ layout_png: gds
 
 crossings: gds
 	$(PYTHON) benches/crossings.py
+
+# Outside CI: the datasheet benches at the three corners, then the curves in doc/curves/ and doc/datasheet_runs.md.
+# DATASHEET_FLAGS=--model adds the model's mismatch samples once the model bench exists.
+datasheet_plots: gds
+	$(PYTHON) doc/datasheet_plots.py --out $(DATASHEET_OUT) -j $(DATASHEET_JOBS) $(DATASHEET_FLAGS)

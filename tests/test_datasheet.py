@@ -130,3 +130,100 @@ def test_rppd_makes_thermal_noise(tmp_path):
     assert data["density"][-1] == pytest.approx(thermal, rel=1e-3)
     assert data["density"][0] > 1.05 * thermal
 
+
+# DATASHEET PLOTS
+
+sys.path.insert(0, str(ROOT / "doc"))
+import datasheet_plots  # noqa: E402
+
+
+def write_samples(folder, corner, values, text="vref_v              =  {value} from=  6.5e-05 to=  7.0e-05\n"):
+    for number, value in values.items():
+        run = folder / f"{corner}_vdd_1.0_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("vref_off            =  3.8e-06\n" + text.format(value=value) + "started = 1\n")
+
+
+def test_sample_values_in_sample_order(tmp_path):
+    write_samples(tmp_path, "tt", {10: 0.503, 2: 0.501, 1: 0.507})
+    write_samples(tmp_path, "fast_hot", {1: 0.458})
+    values = datasheet_plots.sample_values(tmp_path, "vref_v", "tt", "vdd_1.0_")
+    assert list(values) == [0.507, 0.501, 0.503]
+    assert list(datasheet_plots.sample_values(tmp_path, "vref_v", "fast_hot", "vdd_1.0_")) == [0.458]
+
+
+@pytest.mark.parametrize("text", ["", "vref_v = {value}\nvref_v = {value}\n", "vref_v = abc\n"])
+def test_sample_values_rejects_a_bad_log(tmp_path, text):
+    write_samples(tmp_path, "tt", {1: 0.5})
+    write_samples(tmp_path, "slow_cold", {1: 0.5}, text=text)
+    with pytest.raises(ValueError):
+        datasheet_plots.sample_values(tmp_path, "vref_v", "slow_cold", "vdd_1.0_")
+
+
+def test_sample_values_rejects_no_samples(tmp_path):
+    write_samples(tmp_path, "tt", {1: 0.5})
+    with pytest.raises(ValueError):
+        datasheet_plots.sample_values(tmp_path, "vref_v", "fast_hot", "vdd_1.0_")
+
+
+def write_model(folder, run, text):
+    (folder / run).mkdir(parents=True)
+    (folder / run / "model_samples.csv").write_text(text)
+
+
+def test_model_values_by_corner(tmp_path):
+    write_model(tmp_path, "tt", "sample,vref_v\n1,0.507\n2,0.505\n")
+    write_model(tmp_path, "fast_hot", "sample,vref_v\n1,0.458\n")
+    assert list(datasheet_plots.model_values(tmp_path, "tt")) == [0.507, 0.505]
+    assert list(datasheet_plots.model_values(tmp_path, "fast_hot")) == [0.458]
+
+
+@pytest.mark.parametrize("text", ["sample,vref\n1,0.5\n", "sample,vref_v\n1,abc\n", "sample,vref_v\n1\n", ""])
+def test_model_values_rejects_a_bad_file(tmp_path, text):
+    write_model(tmp_path, "tt", text)
+    with pytest.raises(ValueError):
+        datasheet_plots.model_values(tmp_path, "tt")
+
+
+def test_model_values_rejects_a_missing_corner(tmp_path):
+    write_model(tmp_path, "tt", "sample,vref_v\n1,0.507\n")
+    with pytest.raises(ValueError):
+        datasheet_plots.model_values(tmp_path, "slow_cold")
+
+
+def test_corner_figures_by_variant(tmp_path):
+    (tmp_path / "corners.txt").write_text(
+        "power_up tt: vref_v=0.50719..0.50719, idd_ua=7.4636, ptat_vp=0.1716 and 11 more\n"
+        "power_up tt temp=-20: vref_v=0.50201, idd_ua=7.231\n"
+        "power_down tt temp=100: idd_na=16.809\n")
+    assert datasheet_plots.corner_figures(tmp_path, "corners", "power_up", "tt") == {
+        "vref_v": 0.50719, "idd_ua": 7.4636, "ptat_vp": 0.1716}
+    assert datasheet_plots.corner_figures(tmp_path, "corners", "power_up", "tt temp=-20")["vref_v"] == 0.50201
+    with pytest.raises(ValueError):
+        datasheet_plots.corner_figures(tmp_path, "corners", "power_down", "tt")
+
+
+def test_noise_curve_is_small(tmp_path, monkeypatch):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    monkeypatch.setattr(datasheet_plots, "CURVES", tmp_path)
+    lines = []
+    for corner in datasheet_plots.CORNERS:
+        folder = tmp_path / "corners" / "spec" / "noise" / corner
+        folder.mkdir(parents=True)
+        frequency = np.logspace(1, 7, 121)
+        write_wrdata(folder / "noise.dat", {"frequency": frequency, "density": 1e-6 / np.sqrt(frequency / 10)})
+        lines.append(f"noise {corner}: noise_1k_nv=1154.1, noise_uv_rms=171.42, running=1")
+    (tmp_path / "corners.txt").write_text("\n".join(lines) + "\n")
+    record = {"corners": {"commit": "abc1234"}}
+
+    [(name, run, _)] = datasheet_plots.plot_noise(plt, tmp_path, record)
+    plt.close("all")
+    header = (tmp_path / name).read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")) == (600, 400)
+    assert (tmp_path / name).stat().st_size < 80e3
+    assert run == "corners"

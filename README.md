@@ -102,6 +102,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | `make gds` | draws the SCCT core into `build/gds/scct_core.gds` |
 | `make layout_png` | retakes `doc/scct_core_layout.png` from the GDS |
 | `make crossings` | every bench at the twelve crossings, outside CI |
+| `make datasheet_plots` | the datasheet benches at the three corners and 40 mismatch samples a corner, then the curves in `doc/curves/` and the run record `doc/datasheet_runs.md`, outside CI (about 20 minutes on 2 cores) |
 | `make netlist` | retypes `circuit/res_bank.sp` from its generator |
 | `.ci/run` | installs what the tests need, then runs `make test` |
 
@@ -109,7 +110,7 @@ The project needs:
 - `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF OPEN for `signoff/havenref.toml` and `signoff/havenref_crossings.toml`, because the rows and parts in `signoff/pending` are still open, and SIGNOFF PASS for `signoff/scct_core.toml`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
-- Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests.
+- Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.
 
 That CI run (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores) took 14.0 minutes (838 s in `make test`, of which the main sign-off took about 13 minutes, with 741 s in its rows and 28 s in the two circuit faults) of wall time.
 
