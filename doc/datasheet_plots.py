@@ -86,7 +86,9 @@ def simulate(out, names, jobs, signoff):
         start = time.monotonic()
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (out / f"{name}.txt").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
+        # signoff sim exits with 1 when a row misses at a corner that --corner added to it (vref_typical
+        # at slow_cold), so only a higher code stops here. A bench that failed has no figures to draw.
+        if done.returncode not in (0, 1):
             raise RuntimeError(f"run {name} exited with {done.returncode}; see {out / f'{name}.txt'}")
         record[name] = {"command": shlex.join(command), "commit": commit(), "seconds": round(time.monotonic() - start)}
     return record
