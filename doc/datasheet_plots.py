@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from meas import settle, summary, tc, wrdata  # noqa: E402
 
 CONFIG = "signoff/havenref.toml"
-CORNERS = {"tt": ("tt", 1.2, 27), "slow_cold": ("ss, wcs", 1.0, -20), "fast_hot": ("ff, bcs", 1.32, 100)}
+CORNERS = {"tt": ("tt", "1.2", 27), "slow_cold": ("ss, wcs", "1.0", -20), "fast_hot": ("ff, bcs", "1.32", 100)}
 COLOURS = {"tt": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 NOMINAL_CODE = 4
 SPREAD_SAMPLES = 40
@@ -25,7 +25,7 @@ SPREAD_VDD = "1.0"
 CURVES = ROOT / "doc" / "curves"
 RUNS_PAGE = ROOT / "doc" / "datasheet_runs.md"
 NETLIST = "SCCT core extracted from its layout, other blocks schematic"
-CAPTION_NETLIST = "core extracted, other blocks schematic"
+CAPTION_NETLIST = "core extracted"
 
 # RUNS
 # Every run covers the three corners. The corner run leaves out the mismatch samples of the
@@ -83,6 +83,7 @@ def simulate(out, names, jobs, signoff):
         command = [signoff, "sim", CONFIG, *RUNS[name], "--corner", ",".join(CORNERS), "-j", str(jobs),
                    "--out", str(out / name)]
         print(f"datasheet_plots: {shlex.join(command)}", flush=True)
+        version = commit()
         start = time.monotonic()
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (out / f"{name}.txt").write_text(done.stdout + done.stderr)
@@ -90,7 +91,7 @@ def simulate(out, names, jobs, signoff):
         # at slow_cold), so only a higher code stops here. A bench that failed has no figures to draw.
         if done.returncode not in (0, 1):
             raise RuntimeError(f"run {name} exited with {done.returncode}; see {out / f'{name}.txt'}")
-        record[name] = {"command": shlex.join(command), "commit": commit(), "seconds": round(time.monotonic() - start)}
+        record[name] = {"command": shlex.join(command), "commit": version, "seconds": round(time.monotonic() - start)}
     return record
 
 
@@ -171,11 +172,11 @@ def save(fig, name):
 
 def label(corner, supply=True, temp=True):
     process, vdd, degrees = CORNERS[corner]
-    return ", ".join([process] + [f"{vdd:g} V"] * supply + [f"{degrees} C"] * temp)
+    return ", ".join([process] + [f"{vdd} V"] * supply + [f"{degrees} C"] * temp)
 
 
 def caption(record, run, bench, corners="tt, slow_cold, fast_hot"):
-    return f"Run {run} of {record[run]['commit']}, bench {bench} at {corners}, {CAPTION_NETLIST}"
+    return f"Run {run} at commit {record[run]['commit']}, bench {bench} at {corners}, {CAPTION_NETLIST}"
 
 
 def plot_tempco(plt, out, record):
@@ -192,7 +193,7 @@ def plot_tempco(plt, out, record):
                       label=f"code {code}, {tc_ppm:.0f} ppm/C")
         axes.set_xlabel("Temperature (C)", fontsize=9)
         axes.set_ylabel("VREF (mV)", fontsize=9)
-        axes.legend(fontsize=7, ncol=2)
+        axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
         made.append((save(fig, f"vref_temp_{corner}.png"), "corners", f"tempco at {corner}"))
         plt.close(fig)
     return made
@@ -230,7 +231,7 @@ def plot_wakeup(plt, out, record):
     for corner in CORNERS:
         data = wrdata.read(run_folder(out, "corners", "wakeup", corner) / "wakeup.dat", need=("en", "vref"))
         time_s = data["time"]
-        enable = settle.crossing_time(time_s, data["en"], CORNERS[corner][1] / 2, rising=True)
+        enable = settle.crossing_time(time_s, data["en"], float(CORNERS[corner][1]) / 2, rising=True)
         settle_us = corner_figures(out, "corners", "wakeup", corner)["settle_us"]
         shown = time_s >= enable - 5e-6
         axes.plot((time_s[shown] - enable) * 1e6, data["vref"][shown], color=COLOURS[corner],
@@ -260,7 +261,7 @@ def plot_spread(plt, out, record):
 
 def plot_model_spread(plt, out, record):
     fig, axes = figure(plt, "VREF of the model's mismatch samples, outlines from the transistors",
-                       f"Runs model of {record['model']['commit']} and spread of {record['spread']['commit']}, "
+                       f"Runs model at {record['model']['commit']} and spread at {record['spread']['commit']}, "
                        "benches model and spread at tt, slow_cold, fast_hot")
     for corner in CORNERS:
         model = model_values(out / "model" / "spec" / "model", corner) * 1e3
