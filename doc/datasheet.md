@@ -1,0 +1,136 @@
+# havenref datasheet
+
+havenref is a power-gated voltage and current reference for IHP SG13G2. It gives VREF near 0.5 V and IREF near 1 uA, sourced into a node held near 0.6 V, from a 1.0 to 1.32 V supply between -20 and 100 C. EN low removes all bias. Three trim pins set the share of the PTAT term, which sets the temperature coefficient of both outputs.
+
+The core is built from self-cascode composite transistors (SCCT). A stack of two NMOS SCCTs in weak inversion makes the PTAT voltage and a PMOS SCCT makes the CTAT voltage. Each voltage is forced across an rppd resistor by its own loop (a five-transistor OTA with Miller compensation and an NMOS stage), and the two loop currents are mirrored by PMOS legs into the output resistor R2, which sets VREF, and into the IREF output. Because R1, R2 and R3 are the same rppd unit, the resistor TC cancels in VREF. A start-up injector per loop fires while its loop current is below a biased sink.
+
+## Block diagram
+
+```
+ EN --------> Schmitt --> enable --> loop switches, gate clamps, start-up injectors
+ TRIM0..2 --> trim -----> switches of the PTAT trim legs
+
+ PTAT loop: NMOS SCCT, R1 --> OTA --> NMOS stage --> PTAT master ==> PTAT legs and trim legs --+
+                                                                                               +--> VREF --- R2 --- VSS
+ CTAT loop: PMOS SCCT, R3 --> OTA --> NMOS stage --> CTAT master ==> CTAT legs ----------------+
+                                                                                               +--> IREF --> load near 0.6 V
+ (==> PMOS mirror from VDD)
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.0 to 1.32 V |
+| VSS | ground | |
+| EN | input | high runs the reference, low removes all bias. Schmitt input with about 150 fF. |
+| TRIM0, TRIM1, TRIM2 | input | trim code, TRIM2 the most significant bit. The nominal code is 4 (TRIM2 high). |
+| VREF | output | about 0.5 V with an output resistance of about 250 kOhm, for a high-impedance load and up to 10 pF |
+| IREF | output | about 1 uA sourced into a node held near 0.6 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply voltage VDD | 1.0 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 100 | C |
+| Capacitance on VREF (simulated) | | 10 | | pF |
+| IREF load voltage | 0 | 0.6 | VDD - 0.27 | V |
+
+## Electrical characteristics
+
+Every figure below comes from transistor-level ngspice runs with the SCCT core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. None comes from the Python model. Typical is the tt corner (1.2 V, 27 C). Min and max are the lowest and highest values over the three sign-off corners: tt, slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). The trim code is 4, TRIM pins are driven through 10 kOhm, VREF carries 10 pF, and IREF flows into 0.6 V, unless the conditions say otherwise. The figures come from the runs "corners" and "spread" of commit 6ca1f82, whose command lines are listed in `doc/datasheet_runs.md` with every figure they printed.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run and bench | Source |
+|---|---|---|---|---|---|---|---|
+| VREF | | 0.4585 | 0.5072 | 0.5428 | V | corners, power_up | extracted core |
+| VREF spread, 3 sigma over mean | mismatch, 40 samples a corner, 1.0 V | 2.32 | 2.46 | 2.84 | % | spread, spread | extracted core |
+| VREF TC, box method, -20 to 100 C | best code (3, 3, 4 at tt, slow_cold, fast_hot) | 74.7 | 78.1 | 100.0 | ppm/C | corners, tempco | extracted core |
+| VREF TC, box method, -20 to 100 C | code 4 | 96.7 | 96.7 | 105.6 | ppm/C | corners, tempco | extracted core |
+| VREF line regulation | VDD 1.0 to 1.32 V | 2.84 | 2.84 | 6.49 | mV/V | corners, line_reg | extracted core |
+| VREF supply rejection | 1 kHz | 30.8 | 32.3 | 32.3 | dB | corners, psr | extracted core |
+| VREF supply rejection | 100 kHz | -2.6 | -1.5 | -0.8 | dB | corners, psr | extracted core |
+| VREF supply rejection, worst | 10 Hz to 10 MHz | -2.6 | -1.5 | -0.8 | dB | corners, psr | extracted core |
+| VREF output resistance | 10 nA drawn | 228 | 249 | 270 | kOhm | corners, vref_load | extracted core |
+| VREF shift with a load to VSS | 10 MOhm | -14.3 | -12.3 | -10.2 | mV | corners, vref_load | extracted core |
+| VREF shift with a load to VSS | 1 MOhm | -115.7 | -101.3 | -85.3 | mV | corners, vref_load | extracted core |
+| VREF noise density | 1 kHz | 1154 | 1154 | 1195 | nV/rtHz | corners, noise | extracted core |
+| VREF noise density | 100 kHz | 229 | 253 | 274 | nV/rtHz | corners, noise | extracted core |
+| VREF noise | 10 Hz to 10 MHz | 164 | 171 | 181 | uV rms | corners, noise | extracted core |
+| IREF | | 0.989 | 1.009 | 1.009 | uA | corners, power_up | extracted core |
+| IREF TC, box method, -20 to 100 C | best code for VREF | 154 | 184 | 197 | ppm/C | corners, tempco | extracted core |
+| IREF change with supply | VDD 1.0 to 1.32 V | 0.72 | 0.72 | 1.02 | %/V | corners, line_reg | extracted core |
+| IREF compliance, highest load voltage | IREF within 1 % of its value at 0.6 V | 0.795 | 0.954 | 1.055 | V | corners, iref_compliance | extracted core |
+| IREF compliance, lowest load voltage | IREF within 1 % of its value at 0.6 V | 0 | 0 | 0 | V | corners, iref_compliance | extracted core |
+| Supply current | EN high | 7.00 | 7.46 | 7.96 | uA | corners, power_up | extracted core |
+| Supply current | EN low, 100 C | 4.1 | 16.8 | 65.1 | nA | corners, power_down | extracted core |
+| Wake-up time | EN crossing VDD/2 to VREF within 1 % | 14.3 | 19.5 | 30.3 | us | corners, wakeup | extracted core |
+| PTAT loop phase margin | | 67.6 | 68.6 | 70.1 | deg | corners, stability | extracted core |
+| CTAT loop phase margin | | 60.5 | 60.5 | 70.6 | deg | corners, stability | extracted core |
+
+The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it. A supply rejection given as a negative number is a gain: the supply ripple reaches VREF amplified.
+
+## Typical curves
+
+![VREF against temperature at every trim code, tt](curves/vref_temp_tt.png)
+
+![VREF against temperature at every trim code, slow_cold](curves/vref_temp_slow_cold.png)
+
+![VREF against temperature at every trim code, fast_hot](curves/vref_temp_fast_hot.png)
+
+![IREF against temperature at code 4](curves/iref_temp.png)
+
+![VREF supply rejection](curves/psr.png)
+
+![VREF change against supply](curves/line_reg.png)
+
+![Wake-up from EN into 10 pF](curves/wakeup.png)
+
+![VREF histogram of mismatch samples at 1.0 V](curves/vref_spread.png)
+
+![IREF against the voltage of its load](curves/iref_compliance.png)
+
+![VREF noise density](curves/noise.png)
+
+The histogram of the Python model's mismatch samples is drawn by `make datasheet_plots DATASHEET_FLAGS=--model` once the model bench exists, and is not part of this draft.
+
+## Application notes
+
+### Loading VREF
+
+VREF is the top of R2, fed by the PMOS mirror legs, so its output resistance is R2 itself, 228 to 270 kOhm over the corners. VREF must therefore drive only a high-impedance load, such as a MOS gate or the input of a buffer. A resistive load R to VSS pulls VREF down by about VREF x Rout / (Rout + R): 10 to 14 mV for 10 MOhm and 85 to 116 mV for 1 MOhm (corners run, vref_load). To stay within 0.1 % of VREF, a DC load must be above about 250 MOhm, including leakage. A load that draws current needs a buffer.
+
+The capacitance on VREF forms a pole with R2, near 64 kHz with the 10 pF used in every bench. It filters the loop noise and the supply ripple above that frequency, and it sets the tail of the wake-up. Only 10 pF has been simulated.
+
+### IREF compliance
+
+IREF stays within 1 % of its value at 0.6 V from VSS up to a load voltage of 0.795 V at slow_cold (1.0 V supply), 0.954 V at tt (1.2 V) and 1.055 V at fast_hot (1.32 V), so the node that takes IREF must stay at least 0.27 V below VDD. The low end is the end of the sweep. At VSS, IREF is 0.4 to 1.0 % above its value at 0.6 V because of the output resistance of the mirror legs, the most at slow_cold. Inside the range VREF moves by less than 0.05 mV.
+
+Above the range the IREF legs leave saturation, and IREF falls to zero just below VDD and reverses at VDD. The IREF node then also disturbs VREF. The trim legs of a bit that is off keep their sources on the switch node, which they share with the VREF trim legs of that bit, so current flows back from the IREF node through them into R2. With the IREF node at VDD at tt, 43 nA flows into the IREF pin and VREF rises by 10.7 mV, which is that current times R2 (9.3 to 12.6 mV over the corners).
+
+### Noise
+
+The VREF noise density is 1.15 to 1.2 uV/rtHz at 1 kHz and 229 to 274 nV/rtHz at 100 kHz. Below a few kHz it falls as flicker noise does, a decade in density over two decades of frequency. It lies between 0.45 and 0.8 uV/rtHz from 3 kHz to 30 kHz and rolls off above the pole of R2 with the capacitance on VREF. The integral from 10 Hz to 10 MHz is 164 to 181 uV rms, with about half of the power between 10 kHz and 100 kHz and a fifth below 1 kHz. More capacitance on VREF should lower the wideband part at the cost of wake-up time, which has not been simulated, and it leaves the flicker part below 1 kHz as it is.
+
+These figures come from `.noise`, in which the kit's rppd resistors make both thermal and flicker noise (a single unit matches 4kTR within 0.01 %, see `doc/design_notes.md`).
+
+### Power-down and wake-up
+
+With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the supply current falls to 4 to 65 nA at 100 C (power_down bench, corners run), the largest at fast_hot. No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF), and reads below 0.4 mV 140 us after EN falls. IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
+
+When EN rises, VREF is within 1 % of its final value after 14 to 30 us into 10 pF, the longest at slow_cold. The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+
+### Choosing the trim code
+
+Each code step adds a PTAT leg to VREF and IREF, which raises VREF by about 10 mV (2 %) and IREF by about 2 %, and moves the VREF TC by 40 to 60 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 3 at tt and slow_cold and code 4 at fast_hot (corners run, tempco). Today a user picks the code in one of two ways:
+- Sweep the eight codes over temperature on the part, and keep the code whose VREF changes least between -20 and 100 C.
+- Take the best code from characterisation: code 3 gives 78.1 and 74.7 ppm/C at tt and slow_cold and 136.8 ppm/C at fast_hot, and code 4 gives 96.7 to 105.6 ppm/C at all three corners, the narrower range.
+
+A production trim search is planned for a later revision.
+
+## Known limitations
+
+- The supply rejection is worse than 6 dB from about 20 kHz to 450 kHz, and VREF amplifies supply ripple near 100 kHz by 0.8 to 2.6 dB. The specification states only 1 kHz, where the rejection is 30.8 dB or better. The fix is open.
+- The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
+- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification (see the README).
+- The VREF TC at tt is 78.1 ppm/C at the best code, against the stretch goal of 60 ppm/C.
