@@ -32,10 +32,10 @@ let running = (vref_dc gt 0.3) * (vref_dc lt 0.7) * (iref_dc gt 0.3e-6) * (iref_
 noise v(vref) vdd dec 20 10 10meg
 setplot noise1
 let density = onoise_spectrum
-let nv_1k = density[40] * 1e9
-let nv_100k = density[80] * 1e9
 wrdata noise.dat density
 setplot noise2
+let nv_1k = noise1.density[40] * 1e9
+let nv_100k = noise1.density[80] * 1e9
 let uv_rms = onoise_total * 1e6
 
 * A dead operating point is quiet, so it must not read as a low-noise reference.
@@ -44,8 +44,8 @@ if op1.running = 0
   let nv_100k = 1e6
   let uv_rms = 1e6
 end
-echo "noise_1k_nv = $&noise1.nv_1k"
-echo "noise_100k_nv = $&noise1.nv_100k"
+echo "noise_1k_nv = $&nv_1k"
+echo "noise_100k_nv = $&nv_100k"
 echo "noise_uv_rms = $&uv_rms"
 echo "running = $&op1.running"
 .endc

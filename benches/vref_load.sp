@@ -54,6 +54,8 @@ let iref_high = max(max(op2.iref_test, op3.iref_10meg), op4.iref_1meg)
 let running = op1.running * (iref_low gt 0.3e-6) * (iref_high lt 3e-6)
 if running = 0
   let rout_kohm = 1e6
+  let shift_10meg_mv = -1000
+  let shift_1meg_mv = -1000
 end
 echo "vref_v = $&op1.vref_open"
 echo "running = $&running"
