@@ -142,3 +142,15 @@ The capacitor now runs from cg to VSS through Rz, so mg has only VDD-referenced 
 ## Slower power-on with EN tied high
 
 The grounded compensation capacitor slowed the start from a supply ramp with EN tied high. At ss, 1.0 V and 100 C VREF settled 80.6 us after the ramp, against 14.9 us with the Miller capacitor. During the ramp the start-up sink runs from a low supply and lets the injector go at a few nanoamperes. The OTA then has to charge 15 pF from a tail current that grows only with the loop itself, where the Miller capacitor used to pull the master gate down with the stage gate. The wake-up from EN is not slowed (22.3 us there), since the sink then runs from the full supply. `power_down` now waits until 140 us before it checks that the circuit runs, and the `power_on` bench records the time for the datasheet. A start-up sink that holds its threshold at low supply would remove the delay, and was not tried.
+
+## Noise of the rppd resistors
+
+Before trusting `noise`, we checked that the kit's rppd makes noise in `.noise` at all, since its model is the r3_cmc OSDI module. One 1u by 23u unit fed with 1 uA (`tests/cases/rppd_noise.sp`, run by `tests/test_datasheet.py` at tt and 27 C) reads 5979 Ohm and 9.9554 nV/rtHz at 1 MHz, which is sqrt(4kTR) within 0.01 %. The unit also shows flicker noise under its bias current, 9.97 nV/rtHz at 1 kHz and 11.5 nV/rtHz at 10 Hz.
+
+## Noise analysis that stopped on its operating point
+
+The first `noise` deck stopped at tt with "Too many iterations without convergence", although the `op` just before it had converged through source stepping. The noise analysis solves its own operating point, and with no AC value on its input source it stopped without the gmin and source stepping fallbacks. The supply, which is the noise input, now carries `ac 1`, as in `psr`, and the analysis converges through the same fallbacks as the `op`.
+
+## IREF above its compliance range raises VREF
+
+`iref_compliance` at tt shows VREF 10.7 mV high with the IREF node at VDD, while 43 nA flows into the IREF pin, and the rise is that current times R2 (9.3 to 12.6 mV over the three corners). The IREF and VREF trim legs of a bit share the source node of its switch, so with the bit off the node floats, and current from a high IREF node flows back through the IREF trim legs and out through the VREF trim legs into R2. At tt the source nodes of the two open bits (code 4) rise from 0.86 V with the IREF node at 0.6 V to 1.13 V with it at VDD. Inside the compliance range VREF moves by less than 0.05 mV, so we leave the circuit as it is and state the range in the datasheet.
