@@ -31,7 +31,7 @@ CAPTION_NETLIST = "core extracted"
 # Every run covers the three corners. The corner run leaves out the mismatch samples of the
 # tempco rows, which the spread run and CI cover.
 BENCHES = ("power_up", "power_down", "stability", "tempco", "psr", "wakeup", "line_reg", "iref_compliance",
-           "noise", "vref_load")
+           "noise", "vref_load", "power_on")
 RUNS = {
     "corners": [*BENCHES, "--samples", "0"],
     "spread": ["spread", "--samples", str(SPREAD_SAMPLES), "--at", f"vdd={SPREAD_VDD}"],
@@ -53,6 +53,7 @@ FIGURES = [
     ("psr", "psrr_100k_db", "Supply rejection at 100 kHz", "dB"),
     ("psr", "psrr_worst_db", "Worst supply rejection, 10 Hz to 10 MHz", "dB"),
     ("wakeup", "settle_us", "Wake-up to 1 % into 10 pF", "us"),
+    ("power_on", "settle_us", "Power-on to 1 % with EN tied high", "us"),
     ("stability", "ptat_pm_deg", "PTAT loop phase margin", "deg"),
     ("stability", "ctat_pm_deg", "CTAT loop phase margin", "deg"),
     ("noise", "noise_1k_nv", "VREF noise density at 1 kHz", "nV/rtHz"),
