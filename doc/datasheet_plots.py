@@ -383,14 +383,18 @@ def main(argv):
     parser.add_argument("--model", action="store_true",
                         help="also run the model bench and draw the histogram of its samples")
     parser.add_argument("--no-sim", action="store_true", help="redraw from the runs already in --out")
+    parser.add_argument("--only", action="append", choices=sorted(RUNS), default=[],
+                        help="simulate only this run and take the others from --out")
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
 
     out = args.out.resolve()
     names = ["corners", "spread"] + (["model"] if args.model else [])
     try:
-        if args.no_sim:
+        if args.no_sim or args.only:
             record = json.loads((out / "runs.json").read_text())
+            record.update(simulate(out, args.only, args.jobs, args.signoff))
+            (out / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
             missing = [name for name in names if name not in record]
             if missing:
                 raise ValueError(f"{out / 'runs.json'} holds no run {', '.join(missing)}")
