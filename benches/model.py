@@ -22,7 +22,7 @@ TEMPS = np.arange(100, -25, -5, dtype=float)  # C, in the order of the whole-cir
 # Near 0.2 uA and -10 C the NMOS SCCT also has a state with V_PTAT 70 to 80 mV low, which a
 # sweep that jumps there from its top current can fall into. The masters are swept downwards,
 # so each temperature starts at its top current and walks down the right state.
-MASTER = (1.25e-6, 0.25e-6, -0.05e-6)  # A, both masters
+MASTER = (0.9e-6, 0.25e-6, -0.05e-6)  # A, both masters
 REFERENCE = 0.5e-6  # A, PTAT master while the CTAT master is swept
 HOLDS = {  # V, each held leg node at two levels that bracket its operating range
     "ptat_r": (0.10, 0.30),
@@ -156,8 +156,16 @@ let i_iref = i(viref)"""
 CTAT_NAMES = "v_gate i_r i_tail i_vref i_iref"
 
 
-def core_deck(ports, header, netlist, vdd):
-    lines = [f"vdd vdd 0 {vdd}", "iptat ptat_mg 0 0", "ictat ctat_mg 0 0"]
+def core_deck(ports, header, netlist, vdd, loop):
+    """scct_core with trim, one master swept against temperature at each trim code and drain level.
+
+    For the PTAT sweep the CTAT master gate is tied to VDD, because a master left at zero
+    current floats and sent some points of the slow_cold sweep through gmin stepping onto a
+    wrong solution. For the CTAT sweep the PTAT master runs at REFERENCE, since the NMOS SCCT
+    stalls the solver without current, and its share is taken away in the fit.
+    """
+    lines = [f"vdd vdd 0 {vdd}", "iptat ptat_mg 0 0"]
+    lines += ["vctat_off ctat_mg vdd 0"] if loop == "ptat" else ["ictat ctat_mg 0 0"]
     lines += [f"vtrim{bit} trim{bit}x 0 0" for bit in BITS] + trim_elements(ports)
     lines += [f"v{node} {node} 0 {low}" for node, (low, _) in HOLDS.items()]
     lines.append(instance("xcore", "scct_core", ports, CORE_NETS))
@@ -165,13 +173,16 @@ def core_deck(ports, header, netlist, vdd):
     body = []
     for hold in (0, 1):
         body += [f"alter v{node} dc = {pair[hold]:.6g}" for node, pair in HOLDS.items()]
-        for code in (0, 1, 2, 4):
-            body += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in BITS]
-            body += [sweep_line("iptat", MASTER, TEMPS), PTAT_VECTORS, f"wrdata ptat_code{code}_hold{hold}.dat {PTAT_NAMES}"]
-        body += [f"alter vtrim{bit} dc = 0" for bit in BITS]
-        body += [f"alter iptat dc = {REFERENCE:.6g}", sweep_line("ictat", MASTER, TEMPS), CTAT_VECTORS,
-                 f"wrdata ctat_hold{hold}.dat {CTAT_NAMES}", "alter iptat dc = 0"]
-    return (head("havenref model: scct_core with trim against master current and temperature", header, netlist)
+        if loop == "ptat":
+            for code in (0, 1, 2, 4):
+                body += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in BITS]
+                body += [sweep_line("iptat", MASTER, TEMPS), PTAT_VECTORS,
+                         f"wrdata ptat_code{code}_hold{hold}.dat {PTAT_NAMES}"]
+        else:
+            body += [f"alter iptat dc = {REFERENCE:.6g}", sweep_line("ictat", MASTER, TEMPS), CTAT_VECTORS,
+                     f"wrdata ctat_hold{hold}.dat {CTAT_NAMES}"]
+    return (head(f"havenref model: scct_core with trim against {loop.upper()} master current and temperature",
+                 header, netlist)
             + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
 
 
@@ -219,26 +230,32 @@ def ota_deck(ports, header, netlist, vdd, temps, stimuli, sweep_temps):
             + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
 
 
-# Points of a mismatch sample: the PTAT master alone at codes 0, 1, 2 and 4, then both masters at code 0.
+# Steps of a mismatch sample: the PTAT master alone at codes 0, 1, 2 and 4, then both masters at code 0.
 STEPS = {"ptat_code0": 0, "ptat_code1": 1, "ptat_code2": 2, "ptat_code4": 4, "both": 0}
 
 
 def mismatch_deck(ports, header, netlist, vdd, ends):
     """scct_core with trim and res_bank at the model's operating point at the two mismatch temperatures.
 
-    Every source follows the operating point through temperature, and each point walks down
-    from 100 C, because a fresh operating point at -20 C failed for some samples.
+    A step index sets the trim code and the CTAT master, and every other source follows the
+    operating point through temperature. Each step walks down from 100 C, because a fresh
+    operating point at -20 C failed for some samples.
     """
     temps = [end["temp"] for end in ends]
 
     def follow(values):
         return temperature(temps, values)
 
-    lines = [f"vdd vdd 0 {vdd}", "vctat_on ctat_on 0 0"]
-    lines += [f"vtrim{bit} trim{bit}x 0 0" for bit in BITS] + trim_elements(ports)
+    lines = [f"vdd vdd 0 {vdd}", "vstep step 0 0"]
+    for bit in BITS:
+        step = [s for s, code in enumerate(STEPS.values()) if code >> bit & 1][0]
+        lines.append(f"btrim{bit} trim{bit}x 0 v = {vdd} * u(0.5 - abs(v(step) - {step}))")
+    lines += trim_elements(ports)
+    both = len(STEPS) - 1
     lines += [
         f"bptat ptat_mg 0 i = {follow([end['ptat_master'] for end in ends])}",
-        f"bctat ctat_mg 0 i = {follow([end['ctat_master'] for end in ends])} * v(ctat_on)",
+        f"bctat ctat_mg 0 i = {follow([end['ctat_master'] for end in ends])}"
+        f" * ({TRICKLE} + {1 - TRICKLE} * u(v(step) - {both - 0.5}))",
     ]
     for node in HOLDS:
         lines += [f"v{node} {node} {node}_held 0", f"b{node} {node}_held 0 v = {follow([end['holds'][node] for end in ends])}"]
@@ -247,13 +264,9 @@ def mismatch_deck(ports, header, netlist, vdd, ends):
         lines += [f"vr{n} top{n} r{n} 0", f"btop{n} top{n} 0 v = {follow([end['top'][n] for end in ends])}"]
     lines.append(instance("xres", "res_bank", ports, {"ptat_r": "r1", "ctat_r": "r3", "vref": "r2", "vss": "0"}))
 
-    body = []
-    for step, code in STEPS.items():
-        body += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in BITS]
-        body += [f"alter vctat_on dc = {1 if step == 'both' else TRICKLE}",
-                 f"dc temp {WALK[0]:g} {WALK[-1]:g} {WALK[1] - WALK[0]:g}",
-                 PTAT_VECTORS, "let i_r1 = i(vr1)", "let i_r2 = i(vr2)", "let i_r3 = i(vr3)",
-                 f"wrdata {step}.dat {PTAT_NAMES} i_ctat_r i_r1 i_r2 i_r3"]
+    body = [f"dc temp {WALK[0]:g} {WALK[-1]:g} {WALK[1] - WALK[0]:g} vstep 0 {both} 1",
+            PTAT_VECTORS, "let i_r1 = i(vr1)", "let i_r2 = i(vr2)", "let i_r3 = i(vr3)",
+            f"wrdata blocks.dat {PTAT_NAMES} i_ctat_r i_r1 i_r2 i_r3"]
     return (head("havenref model: one mismatch sample of scct_core, trim and res_bank", header, netlist)
             + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
 
@@ -364,7 +377,8 @@ def characterise(bench, ports):
     master = grid(*MASTER)
     holds = {node: np.array(pair) for node, pair in HOLDS.items()}
 
-    bench.run("core", core_deck(ports, bench.header, bench.netlist, bench.vdd))
+    for loop in ("ptat", "ctat"):
+        bench.run(f"core_{loop}", core_deck(ports, bench.header, bench.netlist, bench.vdd, loop))
     ptat_runs = {(code, hold): bench.read(f"ptat_code{code}_hold{hold}.dat") for code in (0, 1, 2, 4) for hold in (0, 1)}
     ctat_runs = {hold: bench.read(f"ctat_hold{hold}.dat") for hold in (0, 1)}
     ptat, ctat, v_ptat, v_ctat, switch_drop = fit.core(ptat_runs, ctat_runs, TEMPS, master, master, holds, REFERENCE)
@@ -470,23 +484,22 @@ def mismatch(bench, ports, params):
 
 def mismatch_records(bench, folder, ends, sweep_temps):
     """One record per mismatch temperature, in rising temperature."""
-    walk = np.sort(WALK)
-    ends_at = [int(np.flatnonzero(walk == end["temp"])[0]) for end in ends]
-    records = [{} for _ in ends]
-    for step in STEPS:
-        data = bench.read(f"{step}.dat", folder)
-        temp = next(iter(data.values()))
-        if len(temp) != len(WALK) or not np.allclose(temp, WALK):
-            raise Failure(f"{folder}: the walk of {step} stopped at {temp[-1]:g} C")
-        order = np.argsort(temp)
-        for t, k in enumerate(ends_at):
-            records[t][step] = {name: float(values[order][k]) for name, values in data.items()}
-
+    blocks = bench.read("blocks.dat", folder)
+    steps = np.arange(len(STEPS), dtype=float)
+    ends_at = [int(np.flatnonzero(np.sort(WALK) == end["temp"])[0]) for end in ends]
+    try:
+        table = {name: fit.nested(blocks, name, WALK, steps)[:, ends_at] for name in list(blocks)[1:]}
+    except ValueError as problem:
+        raise Failure(f"{folder}: {problem}") from None
     error = loop_errors(bench.read("ota.dat", folder), sweep_temps, [end["ota"] for end in ends], folder)
+
+    records = []
     for t, end in enumerate(ends):
+        record = {step: {name: float(values[s, t]) for name, values in table.items()} for s, step in enumerate(STEPS)}
         for n in (1, 2, 3):
-            records[t][f"r{n}"] = end["top"][n] / records[t]["both"][f"i_r{n}"]
-        records[t]["e_ptat"], records[t]["e_ctat"] = error["ptat"][t], error["ctat"][t]
+            record[f"r{n}"] = end["top"][n] / record["both"][f"i_r{n}"]
+        record["e_ptat"], record["e_ctat"] = error["ptat"][t], error["ctat"][t]
+        records.append(record)
     return records
 
 

@@ -132,3 +132,13 @@ With both aids in place, one of 40 `tempco` samples at fast_hot still stopped at
 ## Mismatch samples that started but printed started = 0
 
 With the stricter start-up test, `spread` at slow_cold printed started = 0 for 5 of 40 samples (row spread_startup), although each had both injectors off and a still VREF. Their VREF sat near 0.551 V, just above the 0.55 V of the main window, because the sign-off corner itself reads 0.543 V and a sample before trim may move by its mismatch. The window of the start-up test in `spread` is now the main window widened by the 8 % 3-sigma spread that the specification allows before trim (0.414 to 0.594 V), and a hijacked loop still fails the test through its injector current.
+
+## Second state of the NMOS SCCT in the model sweeps
+
+The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 uA at each temperature. At tt the first point of the -10 C and -15 C sweeps (0.15 to 0.25 uA) came out with V_PTAT 70 to 80 mV below its neighbours, and only in some of the runs, depending on the run before. A nested DC sweep jumps from the top current of one temperature to the bottom current of the next, and at low current and cold the stack and its followers also have that lower state. The masters are now swept downwards from 0.9 uA to 0.25 uA, so each temperature starts at its top current and walks down the right state, and the fit stops if V_PTAT does not rise smoothly with the master current.
+
+## Solver stalls in the model's block decks
+
+- With the PTAT master off while the CTAT master was swept, the NMOS SCCT and its followers had no current, and the sweep went through gmin and source stepping at every point (39 s instead of 2 s). The PTAT master now runs at 0.5 uA during the CTAT sweep, and its share of VREF and IREF is taken away with the PTAT sweep at the same point.
+- A relative tolerance of 1e-6 left the PSP devices in gmin stepping at most points and put some points on a wrong solution. The block decks keep reltol at 1e-4 and tighten abstol and vntol instead.
+- In the mismatch samples a fresh operating point at -20 C failed for some samples ("Transient op failed, timestep too small"). Each point of a sample is now reached by a temperature walk down from 100 C. Some samples still failed on the walk while the CTAT master was off, because its diode gate floated with no current, so the CTAT master keeps 0.2 % of its current while the PTAT legs are measured alone. The shunt that cures the tempco bench made these walks fail, so the block decks run without it.
