@@ -22,7 +22,7 @@ TEMPS = np.arange(100, -25, -5, dtype=float)  # C, in the order of the whole-cir
 # Near 0.2 uA and -10 C the NMOS SCCT also has a state with V_PTAT 70 to 80 mV low, which a
 # sweep that jumps there from its top current can fall into. The masters are swept downwards,
 # so each temperature starts at its top current and walks down the right state.
-MASTER = (0.9e-6, 0.25e-6, -0.05e-6)  # A, both masters
+MASTER = (0.75e-6, 0.25e-6, -0.05e-6)  # A, both masters
 REFERENCE = 0.5e-6  # A, PTAT master while the CTAT master is swept
 HOLDS = {  # V, each held leg node at two levels that bracket its operating range
     "ptat_r": (0.10, 0.30),
@@ -159,10 +159,9 @@ CTAT_NAMES = "v_gate i_r i_tail i_vref i_iref"
 def core_deck(ports, header, netlist, vdd, loop):
     """scct_core with trim, one master swept against temperature at each trim code and drain level.
 
-    For the PTAT sweep the CTAT master gate is tied to VDD, because a master left at zero
-    current floats and sent some points of the slow_cold sweep through gmin stepping onto a
-    wrong solution. For the CTAT sweep the PTAT master runs at REFERENCE, since the NMOS SCCT
-    stalls the solver without current, and its share is taken away in the fit.
+    For the PTAT sweep the CTAT master gate is tied to VDD, so that no gate floats. For the
+    CTAT sweep the PTAT master runs at REFERENCE, since the NMOS SCCT stalls the solver
+    without current, and its share is taken away in the fit.
     """
     lines = [f"vdd vdd 0 {vdd}", "iptat ptat_mg 0 0"]
     lines += ["vctat_off ctat_mg vdd 0"] if loop == "ptat" else ["ictat ctat_mg 0 0"]

@@ -118,6 +118,7 @@ That CI run (clean clone with a copy of the shared folder beside it, empty HOME,
 - `circuit/` holds one hand-written subcircuit per block, the top level and the resistor bank generator.
 - `layout/` holds the layout script of the SCCT core, the script of its picture and the own rule checks.
 - `benches/` holds the ngspice testbenches, the scripts that post-process them and the crossings runner.
+- `model/` holds the Python model of VREF and IREF against temperature and trim code, with mismatch. The `model` bench fits its parameters from block simulations at each corner and compares it with the whole circuit.
 - `meas/` holds the measurement code (box-method TC, settling time, loop-gain phase margin) and `tests/` its tests, the tests of the own rule checks, the stand-in circuits in `tests/cases/` and the planted faults in `tests/faults/`.
 - `signoff/` holds the sign-off configurations, the committed copy of the locked limits and the pending list.
 - `doc/design_review.rst` is the review table of the plan and of later changes, `doc/design_notes.md` records the design failures met so far, `doc/crossings.md` the crossing runs, and `doc/attempts/` the attempts at the rows that stay open.
