@@ -154,3 +154,13 @@ The first `noise` deck stopped at tt with "Too many iterations without convergen
 ## IREF above its compliance range raises VREF
 
 `iref_compliance` at tt shows VREF 10.7 mV high with the IREF node at VDD, while 43 nA flows into the IREF pin, and the rise is that current times R2 (9.3 to 12.6 mV over the three corners). The IREF and VREF trim legs of a bit share the source node of its switch, so with the bit off the node floats, and current from a high IREF node flows back through the IREF trim legs and out through the VREF trim legs into R2. At tt the source nodes of the two open bits (code 4) rise from 0.86 V with the IREF node at 0.6 V to 1.13 V with it at VDD. Inside the compliance range VREF moves by less than 0.05 mV, so we leave the circuit as it is and state the range in the datasheet.
+
+## Second state of the NMOS SCCT in the model sweeps
+
+The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 uA at each temperature. At tt the first point of the -10 C and -15 C sweeps (0.15 to 0.25 uA) came out with V_PTAT 70 to 80 mV below its neighbours, and only in some of the runs, depending on the run before. A nested DC sweep jumps from the top current of one temperature to the bottom current of the next, and at low current and cold the stack and its followers also have that lower state. The masters are now swept downwards from 0.9 uA to 0.25 uA, so each temperature starts at its top current and walks down the right state, and the fit stops if V_PTAT does not rise smoothly with the master current.
+
+## Solver stalls in the model's block decks
+
+- With the PTAT master off while the CTAT master was swept, the NMOS SCCT and its followers had no current, and the sweep went through gmin and source stepping at every point (39 s instead of 2 s). The PTAT master now runs at 0.5 uA during the CTAT sweep, and its share of VREF and IREF is taken away with the PTAT sweep at the same point.
+- A relative tolerance of 1e-6 left the PSP devices in gmin stepping at most points and put some points on a wrong solution. The block decks keep reltol at 1e-4 and tighten abstol and vntol instead.
+- In the mismatch samples a fresh operating point at -20 C failed for some samples ("Transient op failed, timestep too small"). Each point of a sample is now reached by a temperature walk down from 100 C. Some samples still failed on the walk while the CTAT master was off, because its diode gate floated with no current, so the CTAT master keeps 0.2 % of its current while the PTAT legs are measured alone. The shunt that cures the tempco bench made these walks fail, so the block decks run without it.
