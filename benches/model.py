@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import tc, wrdata  # noqa: E402
+from meas import tc, trim, wrdata  # noqa: E402
 from model import fit  # noqa: E402
 from model.params import BITS, Parameters, sigma  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
@@ -576,6 +576,7 @@ def main():
         best, error_v, error_all_v = agreement(temp, vref_m, vref_t)
         model_tc = tc_by_code(temp, vref_m)
         model_best = tc.best_code(model_tc)
+        dnl_lsb = trim.dnl_lsb([np.interp(SPREAD_TEMP, temp, curve) for curve in vref_m])
 
         sampled = Reference(params, draw(params, MODEL_SAMPLES, MODEL_SEED)).solve(CODES)["vref"]
         spread_pct, vref_nominal = spread(temp, sampled)
@@ -596,6 +597,7 @@ def main():
     print(f"model_spread_3sigma_pct = {spread_pct:.6g}")
     print(f"model_trim_yield_pct = {yield_pct:.6g}")
     print(f"vref_error_all_codes_mv = {error_all_v * 1e3:.6g}")
+    print(f"model_trim_dnl_lsb = {dnl_lsb:.6g}")
     return 0
 
 
