@@ -54,7 +54,7 @@ MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cor
 
 # FIGURES
 NOMINAL_CODE = 4
-SPREAD_TEMP = 27.0  # C
+TRIM_TEMP = 27.0  # C, where the trim step error is taken
 TC_LIMIT = 150  # ppm/C, VREF TC at the best code in the specification
 VREF_RUNNING = (0.3, 0.7)  # V
 IREF_RUNNING = (0.3, 3.0)  # uA
@@ -547,12 +547,12 @@ def trimmed(temp, samples):
     return np.array(best), np.array(tc_ppm)
 
 
-def spread(temp, samples):
-    """3 sigma over mean of VREF at the nominal code and SPREAD_TEMP, in percent, and those VREF values."""
+def spread(temp, samples, at):
+    """3 sigma over mean of VREF at the nominal code and temperature at, in percent, and those VREF values."""
     curves = np.asarray(samples)[:, CODES.index(NOMINAL_CODE)]
-    if not temp[0] <= SPREAD_TEMP <= temp[-1]:
-        raise ValueError(f"{SPREAD_TEMP:g} C is outside the sweep")
-    vref = np.array([np.interp(SPREAD_TEMP, temp, curve) for curve in curves])
+    if not temp[0] <= at <= temp[-1]:
+        raise ValueError(f"{at:g} C is outside the sweep")
+    vref = np.array([np.interp(at, temp, curve) for curve in curves])
     return 3 * vref.std() / vref.mean() * 100, vref
 
 
@@ -576,10 +576,11 @@ def main():
         best, error_v, error_all_v = agreement(temp, vref_m, vref_t)
         model_tc = tc_by_code(temp, vref_m)
         model_best = tc.best_code(model_tc)
-        dnl_lsb = trim.dnl_lsb([np.interp(SPREAD_TEMP, temp, curve) for curve in vref_m])
+        dnl_lsb = trim.dnl_lsb([np.interp(TRIM_TEMP, temp, curve) for curve in vref_m])
 
         sampled = Reference(params, draw(params, MODEL_SAMPLES, MODEL_SEED)).solve(CODES)["vref"]
-        spread_pct, vref_nominal = spread(temp, sampled)
+        # At the corner temperature, as the spread rows of the transistors are.
+        spread_pct, vref_nominal = spread(temp, sampled, float(os.environ["SIGNOFF_TEMP"]))
         sample_best, sample_tc = trimmed(temp, sampled)
         yield_pct = (sample_tc <= TC_LIMIT).mean() * 100
 
@@ -601,12 +602,12 @@ def main():
     return 0
 
 
-def write_samples(path, vref_27, best, tc_ppm):
+def write_samples(path, vref, best, tc_ppm):
     with open(path, "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["sample", f"vref_code{NOMINAL_CODE}_27c_v", "best_code", "vref_tc_ppm"])
-        for s in range(len(vref_27)):
-            out.writerow([s + 1, f"{vref_27[s]:.6f}", best[s], f"{tc_ppm[s]:.4g}"])
+        out.writerow(["sample", "vref_v", "best_code", "vref_tc_ppm"])
+        for s in range(len(vref)):
+            out.writerow([s + 1, f"{vref[s]:.6f}", best[s], f"{tc_ppm[s]:.4g}"])
 
 
 def write_curves(path, temp, vref_m, vref_t, iref_m, iref_t):

@@ -35,7 +35,7 @@ BENCHES = ("power_up", "power_down", "stability", "tempco", "psr", "wakeup", "li
 RUNS = {
     "corners": [*BENCHES, "--samples", "0"],
     "spread": ["spread", "--samples", str(SPREAD_SAMPLES), "--at", f"vdd={SPREAD_VDD}"],
-    "model": ["model"],
+    "model": ["model", "--at", f"vdd={SPREAD_VDD}"],
 }
 
 # TABLE OF FIGURES

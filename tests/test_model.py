@@ -326,7 +326,7 @@ def test_trimmed_picks_each_sample_best_code():
 
 def test_spread_of_known_samples():
     samples = np.stack([curves(3) * (1 + d) for d in (-0.01, 0.01)])
-    percent, vref = bench.spread(TEMP, samples)
+    percent, vref = bench.spread(TEMP, samples, 27)
     assert vref.mean() == pytest.approx(0.5 + (4 - 3) * 1e-5 * (27 - 40))
     assert percent == pytest.approx(3.0, rel=1e-9)
 
@@ -361,3 +361,9 @@ def test_mismatch_header_without_the_section_raises(tmp_path):
     library.write_text(".LIB res_wcs\n.ENDL res_wcs\n")
     with pytest.raises(bench.Failure, match="res_wcs_mismatch"):
         bench.mismatch_header(f".lib {library} res_wcs\n.option seed=1\n", 2)
+
+
+def test_spread_outside_the_sweep_fails():
+    samples = np.stack([curves(3) * (1 + d) for d in (-0.01, 0.01)])
+    with pytest.raises(ValueError, match="outside the sweep"):
+        bench.spread(TEMP, samples, TEMP[-1] + 5)

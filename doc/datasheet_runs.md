@@ -6,8 +6,8 @@ Every run simulates the SCCT core extracted from its layout, and the other block
 
 | Run | Commit | Command | Time (s) |
 |---|---|---|---|
-| corners | 6ca1f82 | `signoff sim signoff/havenref.toml power_up power_down stability tempco psr wakeup line_reg iref_compliance noise vref_load --samples 0 --corner tt,slow_cold,fast_hot -j 2 --out /tmp/sheet_runs/datasheet/corners` | 291 |
-| spread | 6ca1f82 | `signoff sim signoff/havenref.toml spread --samples 40 --at vdd=1.0 --corner tt,slow_cold,fast_hot -j 2 --out /tmp/sheet_runs/datasheet/spread` | 601 |
+| corners | dc992c5 | `signoff sim signoff/havenref.toml power_up power_down stability tempco psr wakeup line_reg iref_compliance noise vref_load power_on --samples 0 --corner tt,slow_cold,fast_hot -j 5 --out /work/main/build/datasheet/corners` | 223 |
+| spread | dc992c5 | `signoff sim signoff/havenref.toml spread --samples 40 --at vdd=1.0 --corner tt,slow_cold,fast_hot -j 5 --out /work/main/build/datasheet/spread` | 302 |
 
 | Curve | Run | Benches |
 |---|---|---|
@@ -31,25 +31,26 @@ Every run simulates the SCCT core extracted from its layout, and the other block
 | Supply current, EN high (uA) | power_up.idd_ua | 7.464 | 6.997 | 7.962 |
 | Best trim code | tempco.best_code | 3 | 3 | 4 |
 | VREF TC at the best code (ppm/C) | tempco.vref_tc_ppm | 78.13 | 74.66 | 100 |
-| VREF TC at the nominal code (ppm/C) | tempco.vref_tc_code4_ppm | 96.72 | 105.6 | 100 |
+| VREF TC at the nominal code (ppm/C) | tempco.vref_tc_code4_ppm | 96.66 | 105.6 | 100 |
 | IREF TC at the best code (ppm/C) | tempco.iref_tc_ppm | 184.3 | 153.7 | 196.9 |
-| Line regulation, 1.0 to 1.32 V (mV/V) | line_reg.vref_mv_per_v | 2.837 | 3.895 | 6.489 |
-| IREF change with supply (%/V) | line_reg.iref_pct_per_v | 0.7201 | 0.8343 | 1.023 |
-| Supply rejection at 1 kHz (dB) | psr.psrr_1k_db | 32.34 | 31.8 | 30.77 |
-| Supply rejection at 100 kHz (dB) | psr.psrr_100k_db | -1.453 | -0.8448 | -2.605 |
-| Worst supply rejection, 10 Hz to 10 MHz (dB) | psr.psrr_worst_db | -1.544 | -0.8448 | -2.605 |
-| Wake-up to 1 % into 10 pF (us) | wakeup.settle_us | 19.5 | 30.31 | 14.27 |
-| PTAT loop phase margin (deg) | stability.ptat_pm_deg | 68.64 | 70.13 | 67.63 |
-| CTAT loop phase margin (deg) | stability.ctat_pm_deg | 60.48 | 63.22 | 70.61 |
+| Line regulation, 1.0 to 1.32 V (mV/V) | line_reg.vref_mv_per_v | 2.66 | 3.893 | 3.511 |
+| IREF change with supply (%/V) | line_reg.iref_pct_per_v | 0.7216 | 0.8345 | 1.031 |
+| Supply rejection at 1 kHz (dB) | psr.psrr_1k_db | 52.42 | 42.21 | 47.28 |
+| Supply rejection at 100 kHz (dB) | psr.psrr_100k_db | 25.67 | 24.19 | 25.6 |
+| Worst supply rejection, 10 Hz to 10 MHz (dB) | psr.psrr_worst_db | 25.67 | 24.12 | 25.6 |
+| Wake-up to 1 % into 10 pF (us) | wakeup.settle_us | 13.28 | 20.76 | 8.546 |
+| Power-on to 1 % with EN tied high (us) | power_on.settle_us | 19.06 | 23.05 | 27.21 |
+| PTAT loop phase margin (deg) | stability.ptat_pm_deg | 73.21 | 76.11 | 71.87 |
+| CTAT loop phase margin (deg) | stability.ctat_pm_deg | 84.99 | 84.78 | 85.67 |
 | VREF noise density at 1 kHz (nV/rtHz) | noise.noise_1k_nv | 1154 | 1161 | 1195 |
-| VREF noise density at 100 kHz (nV/rtHz) | noise.noise_100k_nv | 253.4 | 229.1 | 273.5 |
-| VREF noise, 10 Hz to 10 MHz (uV rms) | noise.noise_uv_rms | 171.4 | 164.2 | 181.1 |
+| VREF noise density at 100 kHz (nV/rtHz) | noise.noise_100k_nv | 265.1 | 238.6 | 285.1 |
+| VREF noise, 10 Hz to 10 MHz (uV rms) | noise.noise_uv_rms | 173.3 | 166.1 | 182.9 |
 | VREF output resistance (kOhm) | vref_load.vref_rout_kohm | 249.3 | 270.2 | 228.3 |
 | VREF shift, 10 MOhm to VSS (mV) | vref_load.vref_shift_10meg_mv | -12.34 | -14.29 | -10.24 |
 | VREF shift, 1 MOhm to VSS (mV) | vref_load.vref_shift_1meg_mv | -101.3 | -115.7 | -85.26 |
 | IREF within 1 %, lowest load voltage (V) | iref_compliance.iref_low_v | 0 | 0 | 0 |
 | IREF within 1 %, highest load voltage (V) | iref_compliance.iref_high_v | 0.9537 | 0.7949 | 1.055 |
-| Supply current, EN low, 100 C (nA) | power_down.idd_na | 16.81 | 4.054 | 65.06 |
+| Supply current, EN low, 100 C (nA) | power_down.idd_na | 16.81 | 3.985 | 65.06 |
 | VREF 140 us after EN falls, 100 C (V) | power_down.vref_off_v | 0.0001881 | 0.0001276 | 0.0003391 |
 
 ## Figures of the spread run, 1.0 V
@@ -57,5 +58,5 @@ Every run simulates the SCCT core extracted from its layout, and the other block
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Samples | 40 | 40 | 40 |
-| Mean VREF (V) | 0.5068 | 0.5431 | 0.4574 |
-| 3 sigma over mean (%) | 2.46 | 2.32 | 2.84 |
+| Mean VREF (V) | 0.5061 | 0.5424 | 0.4566 |
+| 3 sigma over mean (%) | 2.80 | 2.62 | 3.09 |
