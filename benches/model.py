@@ -41,6 +41,7 @@ BLOCK_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7"
 
 # MISMATCH
 SAMPLES = 24
+OTA_SEED_OFFSET = 1000
 MISMATCH_TEMPS = (-20.0, 100.0)
 WALK = np.arange(100, -40, -20, dtype=float)  # C, down to the lower mismatch temperature
 # While the PTAT legs are measured alone, the CTAT master keeps this share of its current,
@@ -466,12 +467,16 @@ def mismatch(bench, ports, params):
         folder = bench.folder / "mismatch" / f"sample_{seed}"
         folder.mkdir(parents=True, exist_ok=True)
         if seed == 0:
-            sample_header = bench.header
+            sample_header = ota_header = bench.header
         else:
             sample_header = folder / "header.spice"
             sample_header.write_text(mismatch_header(header, seed))
+            # The OTA deck draws from a seed of its own. With the same seed its first devices
+            # took the same numbers as the first devices of the core deck.
+            ota_header = folder / "ota_header.spice"
+            ota_header.write_text(mismatch_header(header, seed + OTA_SEED_OFFSET))
         bench.run("blocks", mismatch_deck(ports, sample_header, bench.netlist, bench.vdd, ends), folder)
-        bench.run("ota", ota_deck(ports, sample_header, bench.netlist, bench.vdd, MISMATCH_TEMPS,
+        bench.run("ota", ota_deck(ports, ota_header, bench.netlist, bench.vdd, MISMATCH_TEMPS,
                                   [end["ota"] for end in ends], sweep_temps), folder)
         records.append(mismatch_records(bench, folder, ends, sweep_temps))
 

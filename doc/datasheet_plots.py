@@ -267,10 +267,11 @@ def plot_model_spread(plt, out, record):
     for corner in CORNERS:
         model = model_values(out / "model" / "spec" / "model", corner) * 1e3
         vref = sample_values(out / "spread" / "spec" / "spread", "vref_v", corner, f"vdd_{SPREAD_VDD}_") * 1e3
-        axes.hist(model, bins=12, color=COLOURS[corner], alpha=0.6, label=f"{corner}, model")
-        axes.hist(vref, bins=12, color=COLOURS[corner], histtype="step", lw=1.5)
+        # Densities, since the model draws 1000 samples against the transistors' 40.
+        axes.hist(model, bins=20, density=True, color=COLOURS[corner], alpha=0.5, label=f"{corner}, model")
+        axes.hist(vref, bins=8, density=True, color=COLOURS[corner], histtype="step", lw=1.5)
     axes.set_xlabel("VREF (mV)", fontsize=9)
-    axes.set_ylabel("Samples", fontsize=9)
+    axes.set_ylabel("Density (1/mV)", fontsize=9)
     axes.legend(fontsize=7)
     return [(save(fig, "vref_spread_model.png"), "model, spread", "model and spread at every corner")]
 
