@@ -20,6 +20,19 @@ SCALES = ("ptat_r", "ptat_vref", "ptat_vref_bit0", "ptat_vref_bit1", "ptat_vref_
           "ctat_r", "ctat_vref", "ctat_iref", "r1", "r2", "r3")
 TERMS = SHIFTS + SCALES
 
+# Terms that share devices. The PTAT master sets the feeds of both SCCTs and every PTAT leg
+# at the master current of the block simulations, so those terms move together. Groups hold
+# no device in common and are drawn independently, since a correlation between them in a few
+# block samples is chance and widened the model's spread by about a fifth.
+GROUPS = (
+    ("v_ptat", "v_ctat", "ptat_r", "ptat_vref", "ptat_vref_bit0", "ptat_vref_bit1", "ptat_vref_bit2",
+     "ptat_iref", "ptat_iref_bit0", "ptat_iref_bit1", "ptat_iref_bit2"),
+    ("ctat_r", "ctat_vref", "ctat_iref"),
+    ("e_ptat",),
+    ("e_ctat",),
+    RESISTORS,
+)
+
 
 class Leg:
     """Current of one group of mirror legs against master current, held at two drain voltages."""

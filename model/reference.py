@@ -1,6 +1,6 @@
 import numpy as np
 
-from .params import BITS, SCALES, TERMS
+from .params import BITS, GROUPS, SCALES, TERMS
 
 CODES = tuple(range(8))
 BISECTIONS = 60
@@ -172,14 +172,19 @@ def _bisect(excess, grid, samples, what):
 def draw(params, count, seed):
     """Mismatch deviations of count model samples, shape (count, 2, terms).
 
-    Each model sample is a normal combination of the block samples' deviations, so the terms
-    keep the covariance that the block samples show, between terms and between the two
-    temperatures. A device's mismatch is one draw at every temperature, and the block samples
-    measure how its effect moves with temperature.
+    Within a group of terms that share devices, a model sample is a normal combination of
+    the block samples' deviations, so the group keeps the covariance that the block samples
+    show, between its terms and between the two temperatures. Each group has weights of its
+    own. A device's mismatch is one draw at every temperature, and the block samples measure
+    how its effect moves with temperature.
     """
     if params.deviations is None:
         raise ValueError("the parameters hold no mismatch samples")
     blocks = params.deviations
-    weights = np.random.default_rng(seed).standard_normal((count, len(blocks)))
-    return np.einsum("ns,stp->ntp", weights, blocks) / np.sqrt(len(blocks))
-
+    rng = np.random.default_rng(seed)
+    drawn = np.zeros((count, 2, len(TERMS)))
+    for group in GROUPS:
+        columns = [TERMS.index(term) for term in group]
+        weights = rng.standard_normal((count, len(blocks)))
+        drawn[:, :, columns] = np.einsum("ns,stp->ntp", weights, blocks[:, :, columns]) / np.sqrt(len(blocks))
+    return drawn

@@ -14,6 +14,7 @@ from meas import tc, wrdata  # noqa: E402
 from model import fit  # noqa: E402
 from model.params import LEGS, TERMS, Leg, Loop, Parameters  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
+from model.params import GROUPS  # noqa: E402
 
 # benches/model.py shares its name with the package, so it is loaded under another one.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -367,3 +368,20 @@ def test_spread_outside_the_sweep_fails():
     samples = np.stack([curves(3) * (1 + d) for d in (-0.01, 0.01)])
     with pytest.raises(ValueError, match="outside the sweep"):
         bench.spread(TEMP, samples, TEMP[-1] + 5)
+
+
+def test_groups_cover_every_term_once():
+    terms = [term for group in GROUPS for term in group]
+    assert sorted(terms) == sorted(TERMS)
+
+
+def test_draw_keeps_a_group_together_and_groups_apart():
+    # Two block samples in which v_ptat and ptat_r move together, and so does e_ptat by chance.
+    blocks = np.zeros((2, 2, len(TERMS)))
+    p, r, e = TERMS.index("v_ptat"), TERMS.index("ptat_r"), TERMS.index("e_ptat")
+    blocks[0, :, p], blocks[0, :, r], blocks[0, :, e] = 1e-3, 2e-3, 3e-3
+    blocks[1, :, p], blocks[1, :, r], blocks[1, :, e] = -1e-3, -2e-3, 3e-3
+    drawn = draw(with_mismatch(ideal(), blocks), 20000, 3)
+    assert np.corrcoef(drawn[:, 0, p], drawn[:, 0, r])[0, 1] == pytest.approx(1, abs=1e-9)
+    assert abs(np.corrcoef(drawn[:, 0, p], drawn[:, 0, e])[0, 1]) < 0.03
+    assert drawn[:, 0, e].std() == pytest.approx(3e-3, rel=0.03)

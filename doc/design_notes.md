@@ -164,3 +164,7 @@ The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 u
 - With the PTAT master off while the CTAT master was swept, the NMOS SCCT and its followers had no current, and the sweep went through gmin and source stepping at every point (39 s instead of 2 s). The PTAT master now runs at 0.5 uA during the CTAT sweep, and its share of VREF and IREF is taken away with the PTAT sweep at the same point.
 - A relative tolerance of 1e-6 left the PSP devices in gmin stepping at most points and put some points on a wrong solution. The block decks keep reltol at 1e-4 and tighten abstol and vntol instead.
 - In the mismatch samples a fresh operating point at -20 C failed for some samples ("Transient op failed, timestep too small"). Each point of a sample is now reached by a temperature walk down from 100 C. Some samples still failed on the walk while the CTAT master was off, because its diode gate floated with no current, so the CTAT master keeps 0.2 % of its current while the PTAT legs are measured alone. The shunt that cures the tempco bench made these walks fail, so the block decks run without it.
+
+## Model spread widened by chance correlations
+
+The first model drew each mismatch sample as a normal combination of the 24 block samples over all terms at once, so it kept every correlation that those samples showed. Between terms that share no device, such as the two OTA errors or the PTAT OTA error and the CTAT legs, those correlations reached 0.3 to 0.4 by chance, and they raised the model's 3-sigma spread to 3.4 to 4.1 % against 2.6 to 3.1 % from the transistors' 40 samples. Each term's own sigma agreed with the transistors (the PTAT loop error 2.2 mV in the model against 2.25 mV read from the whole circuit at tt). The model now draws groups of terms that share devices independently: the PTAT master with both SCCT feeds and every PTAT leg, the CTAT master with its legs, each OTA, and the resistor bank. The OTA deck of a block sample also draws from a seed of its own, because with the core deck's seed its first devices took the same numbers as the core's first devices.
