@@ -8,6 +8,7 @@ Every run simulates the SCCT core extracted from its layout, and the other block
 |---|---|---|---|
 | corners | dc992c5 | `signoff sim signoff/havenref.toml power_up power_down stability tempco psr wakeup line_reg iref_compliance noise vref_load power_on --samples 0 --corner tt,slow_cold,fast_hot -j 5 --out /work/main/build/datasheet/corners` | 223 |
 | spread | dc992c5 | `signoff sim signoff/havenref.toml spread --samples 40 --at vdd=1.0 --corner tt,slow_cold,fast_hot -j 5 --out /work/main/build/datasheet/spread` | 302 |
+| model | 77a9d57-dirty | `signoff sim signoff/havenref.toml model --at vdd=1.0 --corner tt,slow_cold,fast_hot -j 3 --out /work/main/build/datasheet/model` | 198 |
 
 | Curve | Run | Benches |
 |---|---|---|
@@ -21,6 +22,7 @@ Every run simulates the SCCT core extracted from its layout, and the other block
 | `doc/curves/line_reg.png` | corners | line_reg at every corner |
 | `doc/curves/iref_compliance.png` | corners | iref_compliance at every corner |
 | `doc/curves/noise.png` | corners | noise at every corner |
+| `doc/curves/vref_spread_model.png` | model, spread | model and spread at every corner |
 
 ## Figures of the corner run
 
