@@ -2,7 +2,7 @@
 
 havenref is a power-gated voltage and current reference for IHP SG13G2. It gives VREF near 0.5 V and IREF near 1 uA, sourced into a node held near 0.6 V, from a 1.0 to 1.32 V supply between -20 and 100 C. EN low removes all bias. Three trim pins set the share of the PTAT term, which sets the temperature coefficient of both outputs.
 
-The core is built from self-cascode composite transistors (SCCT). A stack of two NMOS SCCTs in weak inversion makes the PTAT voltage and a PMOS SCCT makes the CTAT voltage. Each voltage is forced across an rppd resistor by its own loop (a five-transistor OTA with Miller compensation and an NMOS stage), and the two loop currents are mirrored by PMOS legs into the output resistor R2, which sets VREF, and into the IREF output. Because R1, R2 and R3 are the same rppd unit, the resistor TC cancels in VREF. A start-up injector per loop fires while its loop current is below a biased sink.
+The core is built from self-cascode composite transistors (SCCT). A stack of two NMOS SCCTs in weak inversion makes the PTAT voltage and a PMOS SCCT makes the CTAT voltage. Each voltage is forced across an rppd resistor by its own loop (a five-transistor OTA and an NMOS stage, with the compensation capacitor returned to VSS), and the two loop currents are mirrored by PMOS legs into the output resistor R2, which sets VREF, and into the IREF output. Because R1, R2 and R3 are the same rppd unit, the resistor TC cancels in VREF. A start-up injector per loop fires while its loop current is below a biased sink.
 
 ## Block diagram
 
