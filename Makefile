@@ -61,6 +61,6 @@ crossings: gds
 	$(PYTHON) benches/crossings.py
 
 # Outside CI: the datasheet benches at the three corners, then the curves in doc/curves/ and doc/datasheet_runs.md.
-# DATASHEET_FLAGS=--model adds the model's mismatch samples once the model bench exists.
+# DATASHEET_FLAGS=--model also runs the model bench at 1.0 V and draws the histogram of its samples.
 datasheet_plots: gds
 	$(PYTHON) doc/datasheet_plots.py --out $(DATASHEET_OUT) -j $(DATASHEET_JOBS) $(DATASHEET_FLAGS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading it against the specification and working concrete cases by hand. A second reading added the cases S1 and S2, and a reading of the first cut, with runs at the corners, the crossings and under mismatch, added R11 to R17. The table keeps each fault, the fix now in the circuit, and the run that covers it. The figures of R1 to S2 are from the CI run of the first cut (commit 23af3b8, schematic with estimated wire loads); the current figures of those rows are in the README. The figures of R11 to R17 are from the CI run named in the README, with the SCCT core extracted, or from the run that the row names.
+The plan was reviewed before any circuit was built, by reading it against the specification and working concrete cases by hand. A second reading added the cases S1 and S2, and a reading of the first cut, with runs at the corners, the crossings and under mismatch, added R11 to R17. The table keeps each fault, the fix now in the circuit, and the run that covers it. The figures of R1 to S2 are from the CI run of the first cut (commit 23af3b8, schematic with estimated wire loads); the current figures of those rows are in the README. The figures of R11 to R17 and of C1 to C5 are from the CI run of commit ae67d90, with the SCCT core extracted, or from the run that the row names. That run came before the compensation change of R13, and the current figures are in the README, from the CI run of commit e0905a1. The figures of R13 and D1 to D5 name their own runs, and "the CI run" there is that of commit e0905a1.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was built, by reading it against the sp
      - VREF amplifies supply ripple near 140 kHz at every corner (``psrr_worst_db`` of -1.0, -0.7 and -1.5 dB on the first cut, -1.5, -0.8 and -2.6 dB with the core extracted). The Miller capacitor from the NMOS stage gate to the master gate made the stage a diode to VSS above about 10 kHz, so the mirror gates kept only part of the ripple.
      - major (outside the specification's rows)
      - The compensation capacitor (15 pF, two MIM squares) now runs from the stage gate to VSS through 26 kOhm, and the master gate has only VDD-referenced loads above the loop bandwidth. Reviewed as an architecture change (D1 to D5 below).
-     - Own row psr_all_frequencies (``psr.psrr_worst_db`` at least 10 dB at every corner) in the CI run. ``signoff sim`` on commit 8858d7e printed 25.7, 24.1 and 25.6 dB at tt, slow_cold and fast_hot, 24.1 to 27.9 dB at ss_bcs_cold, ff_wcs_hot and fs_wcs_cold, and 42 to 52 dB at 1 kHz.
+     - Own row psr_all_frequencies (``psr.psrr_worst_db`` at least 10 dB at every corner) reads 25.7, 24.1 and 25.6 dB at tt, slow_cold and fast_hot in the CI run of commit e0905a1, and row psr_1k 52.4, 42.2 and 47.3 dB. ``signoff sim`` on commit 8858d7e printed 25.7, 24.1 and 25.6 dB at tt, slow_cold and fast_hot, 24.1 to 27.9 dB at ss_bcs_cold, ff_wcs_hot and fs_wcs_cold, and 42 to 52 dB at 1 kHz.
    * - R14
      - The PTAT start-up injector never released at ff or fs devices with wcs passives, -20 C and 1.32 V: after an EN cycle VREF read 0.595 and 0.637 V, and ``wakeup`` never settled. The sink had its gates at VDD and grew with fast NMOS, cold and high supply.
      - blocker
@@ -173,7 +173,7 @@ The grounded compensation capacitor of R13 changes both loops, so it was reviewe
      - The diff did not show that ``psr`` prints ``psrr_worst_db`` on its running path, so the new row might have no figure.
      - none (not a fault)
      - None needed. The bench prints it from the largest VREF gain between 10 Hz and 10 MHz, and the change also forces it to 0 when the circuit is not running.
-     - Row psr_all_frequencies in the CI run.
+     - Row psr_all_frequencies in the CI run of commit e0905a1.
    * - D3
      - The 10 pF load and R2 put a pole at 58 to 70 kHz on VREF, which hides supply gain above 1 MHz. A lighter load on VREF would show more ripple there.
      - minor
@@ -183,11 +183,11 @@ The grounded compensation capacitor of R13 changes both loops, so it was reviewe
      - The plan still describes Miller compensation (its sizing rule, a crossing of 150 to 300 kHz, and a start-up that recharges the Miller capacitor), and the new capacitors take about 20000 um2 outside the drawn core. At slow_cold the CTAT crossing (426 kHz) lies above the Rz zero (343 kHz at wcs), so that loop relies on the zero.
      - minor
      - The compensation here supersedes the plan's. The loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) at the three corners and the twelve crossings, with gain margins of 23 dB or more at the three corners.
-     - Rows ptat_loop_pm and ctat_loop_pm in the CI run, and ``signoff sim`` of ``stability`` at the twelve crossings on commit 8858d7e.
+     - Rows ptat_loop_pm and ctat_loop_pm read 73.2, 76.1 and 71.9 degrees (PTAT) and 85.0, 84.8 and 85.7 degrees (CTAT) in the CI run of commit e0905a1, and ``signoff sim`` of ``stability`` at the twelve crossings on commit 8858d7e.
    * - D5
      - The injector lets go at a few nanoamperes, and the OTA must then charge three times the old capacitance from a tail current that grows with the loop. Found in our own runs after the reading: with EN tied high, VREF settled 80.6 us after the supply ramp at ss, 1.0 V and 100 C, against 14.9 us before the change. ``power_down`` checked for a running circuit at 50 to 60 us and failed there.
      - major
      - None in the circuit yet. Wake-up from EN is not slowed (at most 22.3 us over -20 to 100 C at the three corners), because the full supply sets a larger injector threshold. ``power_down`` now checks at 140 to 150 us, and the new ``power_on`` bench records the time for the datasheet.
-     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Rows startup (VREF checked 70 us after a 20 us ramp) and power_down_current in the CI run.
+     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1.
 
 Cases that the reading worked through without a fault: the passive corners of Rz and the capacitor (their product moves the zero and the crossing together), the discharge of the capacitor with EN low (under 0.5 us through Rz), the charge it needs on the EN edge (1.3 to 1.45 times the Miller capacitor's), the rejection at 1 kHz at the weakest crossing (about 44 dB), power-down current, and the noise of Rz referred to the OTA input (about 12 nV/rtHz at 10 kHz).

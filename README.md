@@ -26,7 +26,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 | Block | File | Job |
 |---|---|---|
 | scct_core | `circuit/scct_core.sp` | both SCCTs with the NMOS gate followers, both PMOS masters and every mirror leg; drawn by `layout/scct_core.py` |
-| ota | `circuit/ota.sp` | PMOS-input OTA, NMOS stage and Miller compensation, one per loop |
+| ota | `circuit/ota.sp` | PMOS-input OTA and NMOS stage, compensated by 15 pF and 26 kOhm from the stage gate to VSS, one per loop |
 | res_bank | `circuit/res_bank.sp` | R1, R2 and R3 as chains of identical rppd units (typed out by `circuit/res_bank.py`) |
 | trim | `circuit/trim.sp` | inverters and source switches of the three trim bits |
 | startup | `circuit/startup.sp` | shared sink bias, and a sense copy, two sinks, a decision and an injector per loop |
@@ -45,7 +45,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 ## Results
 
-The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit ae67d90 (signoff 1.6c, 25 Dec 2026), whose verdict was SIGNOFF OPEN. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
+The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit e0905a1 (signoff 1.6c, 25 Dec 2026), whose verdict for `signoff/havenref.toml` was SIGNOFF PASS. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -53,27 +53,37 @@ The figures below were printed by the sign-off step of the CI run `.ci/run` on a
 | IREF (uA) | 0.95 to 1.05 at tt, 0.8 to 1.2 elsewhere | 1.009 | 0.989 | 1.000 |
 | Start-up after a ramp and an EN cycle, -20 and 100 C | every run | yes | yes | yes |
 | Supply current (uA) | at most 25 at tt | 7.46 | | |
-| PTAT loop phase margin (deg) | at least 45 | 68.6 | 70.1 | 67.6 |
-| CTAT loop phase margin (deg) | at least 45 | 60.5 | 63.2 | 70.6 |
+| PTAT loop phase margin (deg) | at least 45 | 73.2 | 76.1 | 71.9 |
+| CTAT loop phase margin (deg) | at least 45 | 85.0 | 84.8 | 85.7 |
 | VREF TC at the best code (ppm/C) | at most 150 | 78.1 (code 3) | 74.7 (code 3) | 100.0 (code 4) |
-| VREF 3-sigma spread at 1.0 V, 40 samples (%) | at most 8 | 2.46 | 2.32 | 2.84 |
+| VREF 3-sigma spread at 1.0 V, 40 samples (%) | at most 8 | 2.80 | 2.62 | 3.09 |
 | Samples that start, 40 at 1.0 V | all 40 | 40 | 40 | 40 |
-| Trimmed VREF TC of 40 samples (ppm/C) and their best codes | at most 150, codes 1 to 6 | 72 to 89, codes 3 to 4 | 62 to 79, codes 2 to 3 | 91 to 120, codes 4 to 5 |
-| Line regulation, 1.0 to 1.32 V (mV/V) | at most 10 | 2.84 | 3.89 | 6.49 |
-| PSR at 1 kHz (dB of rejection) | at least 26 | 32.3 | 31.8 | 30.8 |
-| Wake-up to 1 % into 10 pF (us) | at most 50 | 19.5 | 30.3 | 14.3 |
-| Power-down current at 100 C (nA) | at most 100 | 16.8 | 4.1 | 65.1 |
+| Trimmed VREF TC of 40 samples (ppm/C) and their best codes | at most 150, codes 1 to 6 | 71 to 87, codes 3 to 4 | 64 to 78, codes 2 to 3 | 89 to 126, codes 4 to 5 |
+| Line regulation, 1.0 to 1.32 V (mV/V) | at most 10 | 2.66 | 3.89 | 3.51 |
+| PSR at 1 kHz (dB of rejection) | at least 26 | 52.4 | 42.2 | 47.3 |
+| Least PSR from 10 Hz to 10 MHz (dB of rejection) | at least 10 (own row) | 25.7 | 24.1 | 25.6 |
+| Wake-up to 1 % into 10 pF (us) | at most 50 | 13.3 | 20.8 | 8.5 |
+| Power-down current at 100 C (nA) | at most 100 | 16.8 | 4.0 | 65.1 |
+| Model against transistors on VREF (mV) | at most 2 | 0.26 | 0.25 | 0.20 |
+| Trim step error of the model's ladder at 27 C (LSB) | at most 0.5 (own row) | 0.015 | 0.032 | 0.018 |
 | Upper NMOS SCCT drain-source voltage (mV) | at least 130 (own row) | 417 | 596 | 190 |
 | V_PTAT change for twice the SCCT current (mV) | at most 25 (own row) | 12.9 | 9.3 | 20.2 |
-| VREF shift with EN at 0.7 VDD (mV) | at most 1 (own row) | 0.0017 | 0.2141 | 0.0045 |
-| Longest injector run with EN between the rails (us) | at most 5 (own row) | 1.92 | 3.55 | 1.45 |
-| Model against transistors on VREF (mV) | at most 2 | not built | not built | not built |
+| VREF shift with EN at 0.7 VDD (mV) | at most 1 (own row) | 0.0016 | 0.0718 | 0.0024 |
+| Longest injector run with EN between the rails (us) | at most 5 (own row) | 2.26 | 4.86 | 1.40 |
 
 Stretch goals at tt, which gate nothing: the VREF TC of 78.1 ppm/C misses the 60 ppm/C goal, because the curvature of V_CTAT sets a floor near 70 ppm/C, and the IREF TC of 184.4 ppm/C meets the 300 ppm/C goal.
 
+The longest injector run with EN between the rails rose from 3.55 to 4.86 us at slow_cold with the grounded compensation capacitor, close to its own limit of 5 us. signoff also noted that one operating point of `tempco` (a starting point of one code's sweep, for sample 13 at fast_hot and sample 38 at tt) and the initial point of `en_level` at slow_cold converged only by ngspice's transient fallback. Those runs met their rows, and the model agrees with the nominal `tempco` sweeps within 0.26 mV.
+
+### Model
+
+`model/` solves each loop for its current at every temperature, V_PTAT plus the loop error across R1 and V_CTAT plus its error across R3, and then gives VREF = R2 (a(code) I_PTAT + b I_CTAT) and IREF beside it. Every leg current depends on its own drain voltage, and each trim bit's legs are measured through the trim switches. The `model` bench takes every parameter from block simulations at the corner: the core with the trim block against master current and temperature, the resistor bank, and each OTA with the start-up and enable blocks at the model's operating point. Mismatch comes from 24 seeded samples of the same blocks with the kit's mismatch models at -20 and 100 C, and the model draws 1000 samples from them by groups of terms that share devices. The bench then runs the whole circuit's temperature sweep at every code and compares.
+
+In the CI run the model picked the same best code as the transistors at the three corners and agreed with them within 0.20 to 0.26 mV on VREF across -20 to 100 C there (within 0.69 mV over all eight codes). Every one of its 1000 samples met 150 ppm/C at its own best code at every corner. Its 3-sigma spread before trim was 3.12, 2.99 and 3.29 % at tt, slow_cold and fast_hot (at the corner supply). At 1.0 V, as the transistors' spread rows are run, the model gave 3.11, 2.99 and 3.28 % (model run of the datasheet, commit 77a9d57) against 2.80, 2.62 and 3.09 % from the 40 transistor samples of the CI run, so the model is 6 to 14 % wider. Its PTAT loop-error sigma of 2.2 mV at tt is close to the 2.25 mV that a copy of `spread` printing the loop errors gave over the same 40 samples at tt (a scratch run on commit 0550a60, not kept in the project). A sigma from 24 block samples and one from 40 transistor samples are each uncertain by 11 to 15 %, so the gap is within what the runs can resolve.
+
 ### Crossings
 
-`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs before and after the fixes. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4439 V at ff with wcs passives and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.793 and 1.225 uA against 0.8 to 1.2 uA. VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures.
+`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit e0905a1). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e).
 
 ### Layout
 
@@ -81,7 +91,7 @@ The SCCT core is drawn by `layout/scct_core.py` on the kit's PCells: the PMOS mi
 
 ![SCCT core layout](doc/scct_core_layout.png)
 
-Everything not met or not built yet is listed in `signoff/pending`, which `make test` prints. Today that is the model and its agreement row, the model-moving circuit fault, the datasheet, the supply rejection above 1 kHz, and the two resistor-crossing rows.
+Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach. Every part of the specification is built.
 
 ## Planted faults
 
@@ -91,6 +101,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 |---|---|---|
 | ptat_ota_inputs_swapped | the two OTA inputs of the PTAT loop swapped, so that loop feeds back positively | row startup |
 | startup_injectors_on_enable | both injector gates wired to the enable net, so no injector ever fires with EN high | row startup |
+| trim_switch_gates_crossed | the switch gates of trim bits 1 and 2 crossed, so the codes no longer rise in order | row trim_dnl, a figure of the model |
 | scct_well_on_vdd | the n-well of the PMOS SCCT tied to VDD instead of its upper source, in the layout script | lvs of the core |
 
 ## Running it
@@ -102,25 +113,14 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | `make gds` | draws the SCCT core into `build/gds/scct_core.gds` |
 | `make layout_png` | retakes `doc/scct_core_layout.png` from the GDS |
 | `make crossings` | every bench at the twelve crossings, outside CI |
-| `make datasheet_plots` | the datasheet benches at the three corners and 40 mismatch samples a corner, then the curves in `doc/curves/` and the run record `doc/datasheet_runs.md`, outside CI (about 20 minutes on 2 cores) |
+| `make datasheet_plots` | the datasheet benches at the three corners and 40 mismatch samples a corner, then the curves in `doc/curves/` and the run record `doc/datasheet_runs.md`, outside CI (about 9 minutes on 5 cores); `DATASHEET_FLAGS=--model` adds the `model` bench at 1.0 V and the histogram of its samples (about 3.5 minutes more) |
 | `make netlist` | retypes `circuit/res_bank.sp` from its generator |
 | `.ci/run` | installs what the tests need, then runs `make test` |
 
 The project needs:
-- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF OPEN for `signoff/havenref.toml` and `signoff/havenref_crossings.toml`, because the rows and parts in `signoff/pending` are still open, and SIGNOFF PASS for `signoff/scct_core.toml`.
+- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, whose two resistor-crossing rows are on `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
 - Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.
 
-That CI run (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores) took 14.0 minutes (838 s in `make test`, of which the main sign-off took about 13 minutes, with 741 s in its rows and 28 s in the two circuit faults) of wall time.
-
-## Layout of the repository
-
-- `circuit/` holds one hand-written subcircuit per block, the top level and the resistor bank generator.
-- `layout/` holds the layout script of the SCCT core, the script of its picture and the own rule checks.
-- `benches/` holds the ngspice testbenches, the scripts that post-process them and the crossings runner.
-- `model/` holds the Python model of VREF and IREF against temperature and trim code, with mismatch. The `model` bench fits its parameters from block simulations at each corner and compares it with the whole circuit.
-- `meas/` holds the measurement code (box-method TC, settling time, loop-gain phase margin, compliance window, trim step error) and `tests/` its tests, the tests of the own rule checks, the stand-in circuits in `tests/cases/` and the planted faults in `tests/faults/`.
-- `signoff/` holds the sign-off configurations, the committed copy of the locked limits and the pending list.
-- `doc/datasheet.md` is the datasheet, with its curves in `doc/curves/` and its run record `doc/datasheet_runs.md`, both made by `doc/datasheet_plots.py`.
-- `doc/design_review.rst` is the review table of the plan and of later changes, `doc/design_notes.md` records the design failures met so far, `doc/crossings.md` the crossing runs, and `doc/attempts/` the attempts at the rows that stay open.
+That CI run (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores) took 19.8 minutes of wall time (1187 s in `make test`). The main sign-off spent 824 s in its rows, where the `model` bench takes about 3.5 minutes a corner, and 259 s in its three circuit faults.

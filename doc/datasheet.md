@@ -39,36 +39,41 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 ## Electrical characteristics
 
-Every figure below comes from transistor-level ngspice runs with the SCCT core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. None comes from the Python model. Typical is the tt corner (1.2 V, 27 C). Min and max are the lowest and highest values over the three sign-off corners: tt, slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). The trim code is 4, TRIM pins are driven through 10 kOhm, VREF carries 10 pF, and IREF flows into 0.6 V, unless the conditions say otherwise. The figures come from the runs "corners" and "spread" of commit 6ca1f82, whose command lines are listed in `doc/datasheet_runs.md` with every figure they printed.
+The figures below come from ngspice runs of the whole circuit with the SCCT core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the rows whose source is the model. Typical is the tt corner (1.2 V, 27 C). Min and max are the lowest and highest values over the three sign-off corners: tt, slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). The trim code is 4, the TRIM pins are driven through 10 kOhm, VREF carries 10 pF, and IREF flows into 0.6 V, unless the conditions say otherwise. The runs are "corners" and "spread" of commit dc992c5 and "model" of commit 77a9d57. `doc/datasheet_runs.md` lists their command lines and every figure they printed.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run and bench | Source |
 |---|---|---|---|---|---|---|---|
 | VREF | | 0.4585 | 0.5072 | 0.5428 | V | corners, power_up | extracted core |
-| VREF spread, 3 sigma over mean | mismatch, 40 samples a corner, 1.0 V | 2.32 | 2.46 | 2.84 | % | spread, spread | extracted core |
+| VREF spread, 3 sigma over mean | mismatch, 40 samples a corner, 1.0 V | 2.62 | 2.80 | 3.09 | % | spread, spread | extracted core |
+| VREF spread, 3 sigma over mean | mismatch, 1000 samples a corner, 1.0 V | 2.99 | 3.11 | 3.28 | % | model, model | model |
+| Samples that meet 150 ppm/C at their own best code | 1000 samples a corner, 1.0 V | 100 | 100 | 100 | % | model, model | model |
 | VREF TC, box method, -20 to 100 C | best code (3, 3, 4 at tt, slow_cold, fast_hot) | 74.7 | 78.1 | 100.0 | ppm/C | corners, tempco | extracted core |
 | VREF TC, box method, -20 to 100 C | code 4 | 96.7 | 96.7 | 105.6 | ppm/C | corners, tempco | extracted core |
-| VREF line regulation | VDD 1.0 to 1.32 V | 2.84 | 2.84 | 6.49 | mV/V | corners, line_reg | extracted core |
-| VREF supply rejection | 1 kHz | 30.8 | 32.3 | 32.3 | dB | corners, psr | extracted core |
-| VREF supply rejection | 100 kHz | -2.6 | -1.5 | -0.8 | dB | corners, psr | extracted core |
-| VREF supply rejection, worst | 10 Hz to 10 MHz | -2.6 | -1.5 | -0.8 | dB | corners, psr | extracted core |
+| Model against transistors on VREF | best code, -20 to 100 C, 1.0 V | 0.25 | 0.38 | 0.38 | mV | model, model | model and extracted core |
+| Trim step error of VREF | 27 C, 1.0 V | 0.017 | 0.022 | 0.032 | LSB | model, model | model |
+| VREF line regulation | VDD 1.0 to 1.32 V | 2.66 | 2.66 | 3.89 | mV/V | corners, line_reg | extracted core |
+| VREF supply rejection | 1 kHz | 42.2 | 52.4 | 52.4 | dB | corners, psr | extracted core |
+| VREF supply rejection | 100 kHz | 24.2 | 25.7 | 25.7 | dB | corners, psr | extracted core |
+| VREF supply rejection, worst | 10 Hz to 10 MHz | 24.1 | 25.7 | 25.7 | dB | corners, psr | extracted core |
 | VREF output resistance | 10 nA drawn | 228 | 249 | 270 | kOhm | corners, vref_load | extracted core |
 | VREF shift with a load to VSS | 10 MOhm | -14.3 | -12.3 | -10.2 | mV | corners, vref_load | extracted core |
 | VREF shift with a load to VSS | 1 MOhm | -115.7 | -101.3 | -85.3 | mV | corners, vref_load | extracted core |
 | VREF noise density | 1 kHz | 1154 | 1154 | 1195 | nV/rtHz | corners, noise | extracted core |
-| VREF noise density | 100 kHz | 229 | 253 | 274 | nV/rtHz | corners, noise | extracted core |
-| VREF noise | 10 Hz to 10 MHz | 164 | 171 | 181 | uV rms | corners, noise | extracted core |
+| VREF noise density | 100 kHz | 239 | 265 | 285 | nV/rtHz | corners, noise | extracted core |
+| VREF noise | 10 Hz to 10 MHz | 166 | 173 | 183 | uV rms | corners, noise | extracted core |
 | IREF | | 0.989 | 1.009 | 1.009 | uA | corners, power_up | extracted core |
 | IREF TC, box method, -20 to 100 C | best code for VREF | 154 | 184 | 197 | ppm/C | corners, tempco | extracted core |
-| IREF change with supply | VDD 1.0 to 1.32 V | 0.72 | 0.72 | 1.02 | %/V | corners, line_reg | extracted core |
+| IREF change with supply | VDD 1.0 to 1.32 V | 0.72 | 0.72 | 1.03 | %/V | corners, line_reg | extracted core |
 | IREF compliance, highest load voltage | IREF within 1 % of its value at 0.6 V | 0.795 | 0.954 | 1.055 | V | corners, iref_compliance | extracted core |
 | IREF compliance, lowest load voltage | IREF within 1 % of its value at 0.6 V | 0 | 0 | 0 | V | corners, iref_compliance | extracted core |
 | Supply current | EN high | 7.00 | 7.46 | 7.96 | uA | corners, power_up | extracted core |
-| Supply current | EN low, 100 C | 4.1 | 16.8 | 65.1 | nA | corners, power_down | extracted core |
-| Wake-up time | EN crossing VDD/2 to VREF within 1 % | 14.3 | 19.5 | 30.3 | us | corners, wakeup | extracted core |
-| PTAT loop phase margin | | 67.6 | 68.6 | 70.1 | deg | corners, stability | extracted core |
-| CTAT loop phase margin | | 60.5 | 60.5 | 70.6 | deg | corners, stability | extracted core |
+| Supply current | EN low, 100 C | 4.0 | 16.8 | 65.1 | nA | corners, power_down | extracted core |
+| Wake-up time | EN crossing VDD/2 to VREF within 1 % | 8.5 | 13.3 | 20.8 | us | corners, wakeup | extracted core |
+| Power-on time | EN tied to VDD, from VDD/2 to VREF within 1 % | 19.1 | 19.1 | 27.2 | us | corners, power_on | extracted core |
+| PTAT loop phase margin | | 71.9 | 73.2 | 76.1 | deg | corners, stability | extracted core |
+| CTAT loop phase margin | | 84.8 | 85.0 | 85.7 | deg | corners, stability | extracted core |
 
-The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it. A supply rejection given as a negative number is a gain: the supply ripple reaches VREF amplified.
+The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it. The model runs at 1.0 V here, to match the supply of the transistors' spread run, and its spread is taken at the temperature of each corner as theirs is. The power-on time at the corners' own temperatures hides its worst case. With ss devices, 1.0 V and 100 C it is 80.6 us, from a run of `power_on` at -20 and 100 C on commit 8858d7e (see the power-down and wake-up notes).
 
 ## Typical curves
 
@@ -88,11 +93,15 @@ The power-down current is taken at 100 C with the process and supply of each cor
 
 ![VREF histogram of mismatch samples at 1.0 V](curves/vref_spread.png)
 
+![VREF histogram of the model's mismatch samples against the transistors'](curves/vref_spread_model.png)
+
 ![IREF against the voltage of its load](curves/iref_compliance.png)
 
 ![VREF noise density](curves/noise.png)
 
-The histogram of the Python model's mismatch samples is drawn by `make datasheet_plots DATASHEET_FLAGS=--model` once the model bench exists, and is not part of this draft.
+The layout of the SCCT core is in `doc/scct_core_layout.png`.
+
+![SCCT core layout](scct_core_layout.png)
 
 ## Application notes
 
@@ -110,7 +119,7 @@ Above the range the IREF legs leave saturation, and IREF falls to zero just belo
 
 ### Noise
 
-The VREF noise density is 1.15 to 1.2 uV/rtHz at 1 kHz and 229 to 274 nV/rtHz at 100 kHz. Below a few kHz it falls as flicker noise does, a decade in density over two decades of frequency. It lies between 0.45 and 0.8 uV/rtHz from 3 kHz to 30 kHz and rolls off above the pole of R2 with the capacitance on VREF. The integral from 10 Hz to 10 MHz is 164 to 181 uV rms, with about half of the power between 10 kHz and 100 kHz and a fifth below 1 kHz. More capacitance on VREF should lower the wideband part at the cost of wake-up time, which has not been simulated, and it leaves the flicker part below 1 kHz as it is.
+The VREF noise density is 1.15 to 1.2 uV/rtHz at 1 kHz and 239 to 285 nV/rtHz at 100 kHz. Below a few kHz it falls as flicker noise does, a decade in density over two decades of frequency. It lies between 0.46 and 0.76 uV/rtHz from 3 kHz to 30 kHz at tt and rolls off above the pole of R2 with the capacitance on VREF. The integral from 10 Hz to 10 MHz is 166 to 183 uV rms, with about half of the power between 10 kHz and 100 kHz and a sixth below 1 kHz (tt). More capacitance on VREF should lower the wideband part at the cost of wake-up time, which has not been simulated, and it leaves the flicker part below 1 kHz as it is.
 
 These figures come from `.noise`, in which the kit's rppd resistors make both thermal and flicker noise (a single unit matches 4kTR within 0.01 %, see `doc/design_notes.md`).
 
@@ -118,7 +127,9 @@ These figures come from `.noise`, in which the kit's rppd resistors make both th
 
 With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the supply current falls to 4 to 65 nA at 100 C (power_down bench, corners run), the largest at fast_hot. No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF), and reads below 0.4 mV 140 us after EN falls. IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
 
-When EN rises, VREF is within 1 % of its final value after 14 to 30 us into 10 pF, the longest at slow_cold. The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+When EN rises, VREF is within 1 % of its final value after 8.5 to 20.8 us into 10 pF, the longest at slow_cold, and at most 22.3 us from -20 to 100 C at the three corners (`wakeup` at -20, 27 and 100 C on commit 8858d7e). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+
+With EN tied to VDD, the reference starts from the supply ramp alone. VREF is then within 1 % 19 to 27 us after VDD crosses half its final value at the corners' own temperatures, but 80.6 us with ss devices, 1.0 V and 100 C (`power_on` on commit 8858d7e). During a ramp the start-up sink runs from a low supply and lets the injector go at a few nanoamperes, and the OTA then charges its 15 pF compensation capacitor from a tail current that grows only with the loop. Where the start-up time matters, hold EN low until VDD is up and raise it then.
 
 ### Choosing the trim code
 
@@ -126,11 +137,15 @@ Each code step adds a PTAT leg to VREF and IREF, which raises VREF by about 10 m
 - Sweep the eight codes over temperature on the part, and keep the code whose VREF changes least between -20 and 100 C.
 - Take the best code from characterisation: code 3 gives 78.1 and 74.7 ppm/C at tt and slow_cold and 136.8 ppm/C at fast_hot, and code 4 gives 96.7 to 105.6 ppm/C at all three corners, the narrower range.
 
+The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.38 mV over temperature at that code (model run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.032 LSB.
+
 A production trim search is planned for a later revision.
 
 ## Known limitations
 
-- The supply rejection is worse than 6 dB from about 20 kHz to 450 kHz, and VREF amplifies supply ripple near 100 kHz by 0.8 to 2.6 dB. The specification states only 1 kHz, where the rejection is 30.8 dB or better. The fix is open.
+- With EN tied to VDD, the start from a supply ramp takes up to 80.6 us at ss, 1.0 V and 100 C. The wake-up from EN, which the specification bounds, stays below 23 us.
 - The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
-- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification (see the README).
+- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.443 V at ff with wcs passives, 1.0 V and 100 C, and 0.551 V at ss with bcs passives, 1.0 V and -20 C. IREF reads 0.79 and 1.23 uA there, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`signoff/havenref_crossings.toml`, run of `signoff run` in the CI run named in the README).
 - The VREF TC at tt is 78.1 ppm/C at the best code, against the stretch goal of 60 ppm/C.
+- The VREF noise of 1.15 uV/rtHz at 1 kHz is mostly flicker noise, and no row of the specification bounds it.
+- The two OTA compensation capacitors (15 pF each, 20000 um2 in all) are outside the drawn core, and only the core has been laid out.
