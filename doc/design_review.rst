@@ -188,6 +188,6 @@ The grounded compensation capacitor of R13 changes both loops, so it was reviewe
      - The injector lets go at a few nanoamperes, and the OTA must then charge three times the old capacitance from a tail current that grows with the loop. Found in our own runs after the reading: with EN tied high, VREF settled 80.6 us after the supply ramp at ss, 1.0 V and 100 C, against 14.9 us before the change. ``power_down`` checked for a running circuit at 50 to 60 us and failed there.
      - major
      - None in the circuit yet. Wake-up from EN is not slowed (at most 22.3 us over -20 to 100 C at the three corners), because the full supply sets a larger injector threshold. ``power_down`` now checks at 140 to 150 us, and the new ``power_on`` bench records the time for the datasheet.
-     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1.
+     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1. At fs, 1.0 V and 100 C the ramp start had not settled 70 us after the ramp in ``make crossings`` on commit 1af84ce, which row crossing_ramp_start of ``signoff/havenref_crossings.toml`` now holds as a listed miss, with one recorded attempt.
 
 Cases that the reading worked through without a fault: the passive corners of Rz and the capacitor (their product moves the zero and the crossing together), the discharge of the capacitor with EN low (under 0.5 us through Rz), the charge it needs on the EN edge (1.3 to 1.45 times the Miller capacitor's), the rejection at 1 kHz at the weakest crossing (about 44 dB), power-down current, and the noise of Rz referred to the OTA input (about 12 nV/rtHz at 10 kHz).

@@ -83,7 +83,7 @@ In the CI run the model picked the same best code as the transistors at the thre
 
 ### Crossings
 
-`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit e0905a1). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e).
+`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit e0905a1). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
 
 ### Layout
 
@@ -91,7 +91,7 @@ The SCCT core is drawn by `layout/scct_core.py` on the kit's PCells: the PMOS mi
 
 ![SCCT core layout](doc/scct_core_layout.png)
 
-Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach. Every part of the specification is built.
+Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach, the start from a supply ramp with EN tied high at fs, 1.0 V and 100 C, and the two crossing runs that stopped on a timestep error. Every part of the specification is built.
 
 ## Planted faults
 
@@ -118,7 +118,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | `.ci/run` | installs what the tests need, then runs `make test` |
 
 The project needs:
-- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, whose two resistor-crossing rows are on `signoff/pending`.
+- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, whose two resistor-crossing rows and ramp-start row are on `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
 - Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.

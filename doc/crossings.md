@@ -82,3 +82,42 @@ The start-up injectors now release at every crossing, and `wakeup` settles withi
 - Rows startup and en_high_level at those same crossings. Their started test asks for VREF inside 0.45 to 0.55 V, so they fail with the VREF miss above and not on a start-up fault (the injector currents there are below 0.2 nA after release). At ff_wcs_cold the startup row fails only at its 100 C point.
 
 The crossings at ff_wcs_cold and fs_wcs_cold, where the injector used to hang, are held by rows crossing_startup and crossing_wakeup.
+
+
+## After the compensation change
+
+Run of `make crossings` on commit 1af84ce, 25 Dec 2026, after the OTA compensation capacitor was returned to VSS (the circuit and benches of the CI run of commit e0905a1). The benches were those above and `psr`, and mismatch was left out. A figure in bold misses its row.
+
+| crossing | main_vref | main_iref | startup | ptat_loop_pm | ctat_loop_pm | psr_1k | psr_all_frequencies | wakeup | power_down_current | vref_tc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.5428 | 0.9889 | 1 | 76.11 | 84.78 | 42.21 | 24.12 | 20.76 | 3.985 | 74.66 |
+| ff_bcs_hot_1v0 | 0.4574 | 0.9963 | 1 | 72.53 | 85.81 | 47.29 | 22.5 | 13.21 | 48.23 | 107 |
+| ff_bcs_cold | 0.459 | 1.019 | 1 | 68.21 | 78.59 | 55.18 | 28.05 | 3.893 | 65.05 | 100 |
+| ss_bcs_cold | **0.5514** | **1.225** | **0** | 69.9 | 76.59 | 40.58 | 24.14 | 15.29 | 3.917 | 62.5 |
+| ff_wcs_cold | 0.4505 | 0.8199 | **0** | 74.64 | 87.24 | 54.58 | 28.06 | 13.36 | 65.05 | 106.8 |
+| ff_wcs_hot | **0.4439** | **0.7934** | **0** | 77.74 | 89.11 | 45.1 | 25.81 | 12.13 | 65.05 | 106.8 |
+| ff_wcs_hot_1v0 | **0.4426** | **0.7903** |  | 78.21 | 89.1 | 46.65 | 22.76 | 16.52 | 48.23 | 114.1 |
+| fs_wcs_cold | 0.5159 | 0.9399 | 1 | 75.37 | 84.44 | 54.88 | 27.91 | 13.43 | 29.53 | 91.92 |
+| sf_cold | 0.4828 | 0.9651 | 1 | 72.51 | 83.57 | 45.94 | 24.82 | 16.66 | 9.802 | 81.51 |
+| sf_hot | 0.4883 | 0.9594 | 1 | 74.57 | 86.11 | 55.19 | 24.94 | 12.5 | 17.36 | 78.87 |
+| fs_cold | 0.5189 | 1.038 | **0** | 74.07 | 81.59 | 44.99 | 25.05 | 15.26 | **1e+06** | 82.94 |
+| fs_hot | 0.5207 | 1.023 | 1 | 74.96 | 85.99 | 50.46 | 24.96 | 10.82 | 29.53 | 82.31 |
+
+| crossing | scct_upper_saturation | scct_current_dependence | scct_ripple | en_high_level | en_mid_level |
+|---|---|---|---|---|---|
+| slow_cold | 596.1 | 9.285 | 0 | 0.0718 | 4.86 |
+| ff_bcs_hot_1v0 | 198.3 | 20.11 | 0 | 0.0025 | 2.209 |
+| ff_bcs_cold | 405.7 | 10.48 | 0.0001 | 0.0008 | 1.331 |
+| ss_bcs_cold | 610.6 | 10.74 | 0 | **1000** | 4.194 |
+| ff_wcs_cold | 391.5 | 8.897 | 0.0001 |  |  |
+| ff_wcs_hot | 167.2 | 17.16 | 0 | **1000** | 1.477 |
+| ff_wcs_hot_1v0 | 175.3 | 17.12 | 0 | **1000** | 2.403 |
+| fs_wcs_cold | 439.8 | 9.048 | 0 | 0.0008 | 1.77 |
+| sf_cold | 552.6 | 9.986 | 0 | 0.0127 | 3.406 |
+| sf_hot | 330.8 | 19.44 | 0 | 0.0214 | 1.893 |
+| fs_cold | 453.7 | 9.709 | 0 | 0.0006 | 3.47 |
+| fs_hot | 228.4 | 18.89 | 0 | 0.0045 | 1.774 |
+
+Both loops keep at least 68 degrees of phase margin, VREF rejects the supply by at least 22.5 dB at every frequency from 10 Hz to 10 MHz and by at least 40.6 dB at 1 kHz, and wake-up from EN settles within 21 us everywhere. The VREF and IREF misses at the resistor crossings, and the rows that fail with them, are as before. One failure is new:
+- At fs_cold, row startup fails at its 100 C point (fs, 1.0 V, 100 C). With EN tied high, the start from the supply ramp has not settled 70 us after the ramp (VREF 0.12 V), and `power_down` finds the circuit not yet running 140 us after the ramp. The start-up sink runs from a low supply during the ramp, so the injector lets go at a few nanoamperes, and the OTA must then charge 15 pF from a tail current that grows only with the loop. The EN cycle in the same run starts the loops (VREF 0.520 V). Row crossing_ramp_start of `signoff/havenref_crossings.toml` now holds this case, and it stays on the pending list. One attempt is recorded in `doc/attempts/ramp_start_1_sink_and_injector.md`.
+- Two runs stopped with "timestep too small, trouble with node en" on an EN edge, so they printed no figure: `en_level` at ff_wcs_cold (rows en_high_level and en_mid_level, blank above) and `power_up` at ff_wcs_hot_1v0 at -20 C (row startup, blank above). The same decks complete with `trtol=1` added to their options, and with trapezoidal integration or a 1 TOhm shunt on every node: `en_level` at ff_wcs_cold then prints a VREF shift of 0.0008 mV, and `power_up` at ff_wcs_hot_1v0 and -20 C prints VREF 0.4498 V with both injectors off (started = 0 from the VREF window, as at the other resistor crossings). The benches were not changed, and these two runs are on the pending list.

@@ -143,7 +143,7 @@ A production trim search is planned for a later revision.
 
 ## Known limitations
 
-- With EN tied to VDD, the start from a supply ramp takes up to 80.6 us at ss, 1.0 V and 100 C. The wake-up from EN, which the specification bounds, stays below 23 us.
+- With EN tied to VDD, the start from a supply ramp takes up to 80.6 us at ss, 1.0 V and 100 C, and at fs, 1.0 V and 100 C it has not settled 70 us after a 20 us ramp (`make crossings` on commit 1af84ce). The wake-up from EN, which the specification bounds, stays below 23 us, so EN should be raised after the supply is up.
 - The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
 - VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.443 V at ff with wcs passives, 1.0 V and 100 C, and 0.551 V at ss with bcs passives, 1.0 V and -20 C. IREF reads 0.79 and 1.23 uA there, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`signoff/havenref_crossings.toml`, run of `signoff run` in the CI run named in the README).
 - The VREF TC at tt is 78.1 ppm/C at the best code, against the stretch goal of 60 ppm/C.
