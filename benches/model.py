@@ -16,6 +16,8 @@ from model.params import BITS, Parameters, sigma  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
 
 TOP = Path("circuit/havenref.sp")
+TEMPCO = Path("benches/tempco.sp")
+TOP_INCLUDE = "$ROOT/circuit/havenref.sp"
 
 # SWEEPS
 TEMPS = np.arange(100, -25, -5, dtype=float)  # C, in the order of the whole-circuit sweep
@@ -272,57 +274,13 @@ def mismatch_deck(ports, header, netlist, vdd, ends):
 
 
 def whole_deck(header, netlist, top):
-    return head("havenref VREF and IREF from -20 to 100 C at every trim code, against the model", header, netlist,
-                "method=gear reltol=1e-4 itl1=1000 rshunt=1e12") + f""".include "{top}"
-
-vdd vdd 0 {{vdd}}
-ren vdd en 10k
-vt0 t0x 0 0
-vt1 t1x 0 0
-vt2 t2x 0 0
-rt0 t0x t0 10k
-rt1 t1x t1 10k
-rt2 t2x t2 10k
-cref vref 0 10p
-viref iref irefx 0
-vload irefx 0 {IREF_LOAD}
-xdut vdd 0 en t0 t1 t2 vref iref havenref
-* The same start as the tempco bench: the enabled state and a running sink bias, with the
-* sweep from 100 C down, because the cold first point is where a fresh solve goes wrong.
-.nodeset v(xdut.en_on)={{vdd}} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let vhigh = @vdd[dc]
-set vhigh = "$&vhigh"
-foreach code 0 1 2 3 4 5 6 7
-  let c = $code
-  let b2 = floor(c / 4)
-  let b1 = floor(c / 2) - 2 * b2
-  let b0 = c - 2 * floor(c / 2)
-  let v0 = b0 * $vhigh
-  let v1 = b1 * $vhigh
-  let v2 = b2 * $vhigh
-  alter vt0 dc = $&v0
-  alter vt1 dc = $&v1
-  alter vt2 dc = $&v2
-  dc temp {TEMPS[0]:g} {TEMPS[-1]:g} {TEMPS[1] - TEMPS[0]:g}
-  let vref = v(vref)
-  let iref = i(viref)
-  let ptat_v = v(xdut.ptat_v)
-  let ctat_v = v(xdut.ctat_v)
-  let ptat_r = v(xdut.ptat_r)
-  let ctat_r = v(xdut.ctat_r)
-  let ptat_mg = v(xdut.ptat_mg)
-  let ctat_mg = v(xdut.ctat_mg)
-  set fname = "whole_code{{$code}}.dat"
-  wrdata $fname vref iref ptat_v ctat_v ptat_r ctat_r ptat_mg ctat_mg
-end
-.endc
-.end
-"""
+    """The deck of the tempco bench with the corner's models and cells, so that the model
+    meets the very sweep that row vref_tc judges."""
+    title, body = TEMPCO.read_text().split("\n", 1)
+    if TOP_INCLUDE not in body:
+        raise Failure(f"{TEMPCO} no longer includes {TOP_INCLUDE}")
+    body = body.replace(TOP_INCLUDE, f'"{top}"')
+    return f'{title}, against the model\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 
 def mismatch_header(text, seed):
@@ -514,14 +472,14 @@ def transistors(bench):
     order = np.argsort(TEMPS)
     vref, iref = [], []
     for code in CODES:
-        data = bench.read(f"whole_code{code}.dat")
+        data = bench.read(f"tempco_code{code}.dat")
         temp = next(iter(data.values()))
         if len(temp) != len(TEMPS) or not np.allclose(temp, TEMPS):
-            raise Failure(f"the whole-circuit sweep of code {code} stopped early")
-        if not (tc.inside(data["vref"], *VREF_RUNNING) and tc.inside(data["iref"] * 1e6, *IREF_RUNNING)):
+            raise Failure(f"the whole-circuit sweep of code {code} stopped early or left the model's grid")
+        if not (tc.inside(data["vref"], *VREF_RUNNING) and tc.inside(data["iref"], *IREF_RUNNING)):
             raise Failure(f"the whole circuit does not run at code {code}")
         vref.append(data["vref"][order])
-        iref.append(data["iref"][order])
+        iref.append(data["iref"][order] * 1e-6)  # the tempco bench writes IREF in uA
     return np.array(vref), np.array(iref)
 
 

@@ -385,3 +385,14 @@ def test_draw_keeps_a_group_together_and_groups_apart():
     assert np.corrcoef(drawn[:, 0, p], drawn[:, 0, r])[0, 1] == pytest.approx(1, abs=1e-9)
     assert abs(np.corrcoef(drawn[:, 0, p], drawn[:, 0, e])[0, 1]) < 0.03
     assert drawn[:, 0, e].std() == pytest.approx(3e-3, rel=0.03)
+
+
+def test_whole_deck_is_the_tempco_bench(tmp_path, monkeypatch):
+    deck = bench.whole_deck(Path("header.spice"), Path("cells.spice"), Path("/top/havenref.sp"))
+    assert '.include "/top/havenref.sp"' in deck and "$ROOT" not in deck
+    assert bench.TEMPCO.read_text().split("\n", 1)[1].replace(bench.TOP_INCLUDE, '"/top/havenref.sp"') in deck
+    moved = tmp_path / "tempco.sp"
+    moved.write_text("title\n.include elsewhere.sp\n")
+    monkeypatch.setattr(bench, "TEMPCO", moved)
+    with pytest.raises(bench.Failure, match="no longer includes"):
+        bench.whole_deck(Path("header.spice"), Path("cells.spice"), Path("/top/havenref.sp"))
