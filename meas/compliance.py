@@ -1,5 +1,7 @@
 import numpy as np
 
+from .sweep import checked
+
 
 def window(x, y, centre, tol):
     """Lowest and highest x of the unbroken range around centre where y stays within tol of y(centre).
@@ -7,16 +9,7 @@ def window(x, y, centre, tol):
     Edges are interpolated between sweep points, and an edge that the sweep never reaches is
     the end of the sweep.
     """
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.shape != y.shape or x.ndim != 1:
-        raise ValueError("sweep and value differ in length")
-    if len(x) < 2:
-        raise ValueError("fewer than two sweep points")
-    if np.isnan(x).any() or np.isnan(y).any():
-        raise ValueError("nan in the sweep")
-    if (np.diff(x) <= 0).any():
-        raise ValueError("the sweep is not strictly increasing")
+    x, y = checked(x, y, "sweep", "value")
     if not x[0] <= centre <= x[-1]:
         raise ValueError(f"centre {centre:g} lies outside the sweep {x[0]:g} .. {x[-1]:g}")
     if not tol > 0:

@@ -1,5 +1,7 @@
 import numpy as np
 
+from .sweep import checked
+
 
 # v at the + node of vprobe, where iprobe injects; i is ngspice's i(vprobe), + node to - node through it
 def tian(v1, i1, v2, i2):
@@ -12,18 +14,9 @@ def tian(v1, i1, v2, i2):
 
 
 def phase_margin(freq, T):
-    freq = np.asarray(freq, dtype=float)
-    T = np.asarray(T, dtype=complex)
-    if freq.shape != T.shape or freq.ndim != 1:
-        raise ValueError("frequency and loop gain differ in length")
-    if len(freq) < 2:
-        raise ValueError("fewer than two frequencies")
-    if np.isnan(freq).any() or np.isnan(T).any():
-        raise ValueError("nan in the loop gain data")
+    freq, T = checked(freq, T, "frequency", "loop gain", complex)
     if (freq <= 0).any():
         raise ValueError("a frequency is not positive")
-    if (np.diff(freq) <= 0).any():
-        raise ValueError("frequency is not strictly increasing")
 
     magnitude_db = 20 * np.log10(np.abs(T))
     if magnitude_db[0] < 0:

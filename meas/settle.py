@@ -1,22 +1,10 @@
 import numpy as np
 
-
-def _record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1:
-        raise ValueError("time and signal differ in length")
-    if len(t) < 2:
-        raise ValueError("fewer than two samples")
-    if np.isnan(t).any() or np.isnan(v).any():
-        raise ValueError("nan in the record")
-    if (np.diff(t) <= 0).any():
-        raise ValueError("time is not strictly increasing")
-    return t, v
+from .sweep import checked
 
 
 def crossing_time(t, v, level, rising=True):
-    t, v = _record(t, v)
+    t, v = checked(t, v, "time", "signal")
     if rising:
         hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
     else:
@@ -29,7 +17,7 @@ def crossing_time(t, v, level, rising=True):
 
 
 def settling_time(t, v, t_start, tol=0.01, final=None, min_hold=None):
-    t, v = _record(t, v)
+    t, v = checked(t, v, "time", "signal")
     if not t[0] <= t_start < t[-1]:
         raise ValueError(f"start {t_start:g} lies outside the record {t[0]:g} .. {t[-1]:g}")
     if final is None:
