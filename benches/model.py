@@ -295,7 +295,7 @@ def mismatch_header(text, seed):
                 raise Failure(f"{words[1]} has no section {section}")
             line = f".lib {words[1]} {section}"
         elif words[:1] == [".option"] and any(word.startswith("seed=") for word in words):
-            line = f".option seed={seed}"
+            line = " ".join(f"seed={seed}" if word.startswith("seed=") else word for word in words)
         lines.append(line)
     if sum(".option seed=" in line for line in lines) != 1:
         raise Failure("the header sets no seed")

@@ -396,3 +396,8 @@ def test_whole_deck_is_the_tempco_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "TEMPCO", moved)
     with pytest.raises(bench.Failure, match="no longer includes"):
         bench.whole_deck(Path("header.spice"), Path("cells.spice"), Path("/top/havenref.sp"))
+
+
+def test_mismatch_header_keeps_the_other_options(tmp_path):
+    header = ".option seed=1 reltol=1e-4\n.temp 27\n"
+    assert ".option seed=7 reltol=1e-4" in bench.mismatch_header(header, 7)
