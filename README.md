@@ -45,7 +45,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 ## Results
 
-The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit c8f00a4 (signoff 1.6c, 25 Dec 2026), whose verdict for `signoff/havenref.toml` was SIGNOFF PASS. The CI run of commit e0905a1, before the ramp-start row was added to the crossings, printed the same figures. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
+The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit eb7a472 (signoff 1.6c, 25 Dec 2026), whose verdict for `signoff/havenref.toml` was SIGNOFF PASS. The CI runs of commits e0905a1 and c8f00a4, before the ramp-start row was added to the crossings and before the model bench took its sweep from the tempco deck, printed the same figures. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ In the CI run the model picked the same best code as the transistors at the thre
 
 ### Crossings
 
-`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit c8f00a4). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
+`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit eb7a472). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
 
 ### Layout
 
@@ -123,4 +123,4 @@ The project needs:
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
 - Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.
 
-That CI run (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores) took 17.0 minutes of wall time (1020 s in `make test`). The main sign-off spent 716 s in its rows, where the `model` bench takes about 3.5 minutes a corner, and 232 s in its three circuit faults.
+That CI run (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores) took 17.9 minutes of wall time (1070 s in `make test`). The main sign-off spent 764 s in its rows, where the `model` bench takes about 3.5 minutes a corner, and 232 s in its three circuit faults.
