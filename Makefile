@@ -22,11 +22,14 @@ DATASHEET_FLAGS ?=
 
 all: characterise
 
+# The nominal circuit only: the mismatch samples of the trimmed-TC rows belong to make test.
 characterise: gds
 	mkdir -p $(OUT)
-	$(SIGNOFF) sim $(CONFIG) power_up --corner tt > $(OUT)/power_up.txt 2>&1 || { cat $(OUT)/power_up.txt; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) tempco --corner tt > $(OUT)/tempco.txt 2>&1 || { cat $(OUT)/tempco.txt; exit 1; }
-	$(PYTHON) meas/summary.py $(OUT)/power_up.txt $(OUT)/tempco.txt
+	$(SIGNOFF) sim $(CONFIG) power_up --corner tt --samples 0 > $(OUT)/power_up.txt 2>&1 & power_up=$$!; \
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 > $(OUT)/tempco.txt 2>&1; tempco=$$?; \
+	wait $$power_up || { cat $(OUT)/power_up.txt; exit 1; }; \
+	test $$tempco = 0 || { cat $(OUT)/tempco.txt; exit 1; }
+	$(PYTHON) meas/summary.py $(CONFIG) $(OUT)/power_up.txt $(OUT)/tempco.txt
 
 test: pytest own_rules signoff pending
 

@@ -21,9 +21,10 @@ TOP_INCLUDE = "$ROOT/circuit/havenref.sp"
 
 # SWEEPS
 TEMPS = np.arange(100, -25, -5, dtype=float)  # C, in the order of the whole-circuit sweep
-# Near 0.2 uA and -10 C the NMOS SCCT also has a state with V_PTAT 70 to 80 mV low, which a
-# sweep that jumps there from its top current can fall into. The masters are swept downwards,
-# so each temperature starts at its top current and walks down the right state.
+# A nested sweep that jumped from the top current of one temperature to the bottom current of
+# the next once put the first point near 0.2 uA and -10 C 70 to 80 mV low, a DC-solver artefact
+# (the circuit has one equilibrium there). The masters are swept downwards, so each
+# temperature starts from the solution at its top current.
 MASTER = (0.75e-6, 0.25e-6, -0.05e-6)  # A, both masters
 REFERENCE = 0.5e-6  # A, PTAT master while the CTAT master is swept
 HOLDS = {  # V, each held leg node at two levels that bracket its operating range

@@ -72,6 +72,11 @@ let ok_ramp = off_ramp * (vref_ramp ge 0.45) * (vref_ramp le 0.55) * (vref_pp_ra
 let ok_cycle = off_cycle * (vref_v ge 0.45) * (vref_v le 0.55) * (vref_pp_cycle lt 1e-3) * (iref_a gt 0.3e-6) * (iref_a lt 3e-6)
 let agree = ramp_cycle_mv le 2
 let started = ok_ramp * ok_cycle * agree
+
+* The supply current of a circuit that did not start is void, so it prints a failing figure.
+if started = 0
+  let idd_ua = 1e6
+end
 echo "vref_v = $&vref_v"
 echo "iref_ua = $&iref_ua"
 echo "idd_ua = $&idd_ua"

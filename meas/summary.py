@@ -2,9 +2,12 @@
 """Prints the typical-corner characterisation from `signoff sim` output.
 
 Reads the `power_up tt:` and `tempco tt:` lines (the plain 27 C runs) and prints
-VREF, IREF, the best trim code and its TC. A missing line or figure fails.
+VREF, IREF, the best trim code and its TC, and which blocks were simulated as
+extracted and which as schematics. A missing line or figure fails.
 """
+import re
 import sys
+import tomllib
 
 WANTED = {
     "power_up": ("vref_v", "iref_ua", "idd_ua", "started"),
@@ -38,6 +41,28 @@ def number(text):
     return low
 
 
+def schematic_blocks(text):
+    """The blocks that the closing line of `signoff sim` names as schematics."""
+    lines = [l for l in text.splitlines() if l.startswith("Not a sign-off.")]
+    if len(lines) != 1:
+        raise ValueError(f"expected one 'Not a sign-off.' line, found {len(lines)}")
+    found = re.search(r"Schematic of ([^;]+);", lines[0])
+    if not found:
+        return set()
+    return {name.strip() for name in found.group(1).split(",")}
+
+
+def blocks(cells, power_up_text, tempco_text):
+    """(extracted, schematic) block names, once both runs name the same schematics."""
+    schematic = schematic_blocks(power_up_text)
+    if schematic_blocks(tempco_text) != schematic:
+        raise ValueError("power_up and tempco ran different schematic blocks")
+    unknown = schematic - set(cells)
+    if unknown:
+        raise ValueError(f"schematic blocks {sorted(unknown)} are not cells of the configuration")
+    return [c for c in cells if c not in schematic], [c for c in cells if c in schematic]
+
+
 def summary(power_up_text, tempco_text):
     got = {}
     for bench, text in (("power_up", power_up_text), ("tempco", tempco_text)):
@@ -50,16 +75,22 @@ def summary(power_up_text, tempco_text):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: summary.py POWER_UP_OUTPUT TEMPCO_OUTPUT", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: summary.py CONFIG POWER_UP_OUTPUT TEMPCO_OUTPUT", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as a, open(argv[2]) as b:
-            got = summary(a.read(), b.read())
-    except (OSError, ValueError) as error:
+        with open(argv[1], "rb") as config:
+            cells = tomllib.load(config)["library"]["cells"]
+        with open(argv[2]) as a, open(argv[3]) as b:
+            power_up_text, tempco_text = a.read(), b.read()
+        got = summary(power_up_text, tempco_text)
+        extracted, schematic = blocks(cells, power_up_text, tempco_text)
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"summary: {error}", file=sys.stderr)
         return 1
-    print("havenref at tt, 27 C, 1.2 V (schematic)")
+    print("havenref at tt, 27 C, 1.2 V, nominal (no mismatch)")
+    print(f"  extracted   {', '.join(extracted) or 'none'}")
+    print(f"  schematic   {', '.join(schematic) or 'none'}")
     print(f"  VREF        {got['vref_v']:.5f} V")
     print(f"  IREF        {got['iref_ua']:.4f} uA")
     print(f"  IDD         {got['idd_ua']:.3f} uA")

@@ -44,3 +44,37 @@ def test_range_of_different_values_fails():
         summary.number("0.49..0.51")
     with pytest.raises(ValueError):
         summary.number("0.51..0.49")
+
+
+CELLS = ["scct_core", "ota", "trim", "startup", "enable", "res_bank"]
+CLOSING = "Not a sign-off. Schematic of ota, res_bank, trim, startup, enable; runs in build/signoff/x/spec\n"
+
+
+def test_blocks_split_into_extracted_and_schematic():
+    extracted, schematic = summary.blocks(CELLS, PU + CLOSING, TC + CLOSING)
+    assert extracted == ["scct_core"]
+    assert schematic == ["ota", "trim", "startup", "enable", "res_bank"]
+
+
+def test_every_block_extracted_when_no_schematic_is_named():
+    closing = "Not a sign-off. Runs in build/signoff/x/spec\n"
+    extracted, schematic = summary.blocks(CELLS, PU + closing, TC + closing)
+    assert extracted == CELLS
+    assert schematic == []
+
+
+def test_missing_closing_line_fails():
+    with pytest.raises(ValueError):
+        summary.blocks(CELLS, PU, TC + CLOSING)
+
+
+def test_runs_on_different_schematics_fail():
+    other = "Not a sign-off. Schematic of ota, trim; runs in build/signoff/x/spec\n"
+    with pytest.raises(ValueError):
+        summary.blocks(CELLS, PU + CLOSING, TC + other)
+
+
+def test_schematic_block_outside_the_configuration_fails():
+    stray = "Not a sign-off. Schematic of ota, stray_block; runs in build/signoff/x/spec\n"
+    with pytest.raises(ValueError):
+        summary.blocks(CELLS, PU + stray, TC + stray)

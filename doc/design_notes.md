@@ -155,9 +155,9 @@ The first `noise` deck stopped at tt with "Too many iterations without convergen
 
 `iref_compliance` at tt shows VREF 10.7 mV high with the IREF node at VDD, while 43 nA flows into the IREF pin, and the rise is that current times R2 (9.3 to 12.6 mV over the three corners). The IREF and VREF trim legs of a bit share the source node of its switch, so with the bit off the node floats, and current from a high IREF node flows back through the IREF trim legs and out through the VREF trim legs into R2. At tt the source nodes of the two open bits (code 4) rise from 0.86 V with the IREF node at 0.6 V to 1.13 V with it at VDD. Inside the compliance range VREF moves by less than 0.05 mV, so we leave the circuit as it is and state the range in the datasheet.
 
-## Second state of the NMOS SCCT in the model sweeps
+## Wrong first points in the model sweeps
 
-The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 uA at each temperature. At tt the first point of the -10 C and -15 C sweeps (0.15 to 0.25 uA) came out with V_PTAT 70 to 80 mV below its neighbours, and only in some of the runs, depending on the run before. A nested DC sweep jumps from the top current of one temperature to the bottom current of the next, and at low current and cold the stack and its followers also have that lower state. The masters are now swept downwards from 0.9 uA to 0.25 uA, so each temperature starts at its top current and walks down the right state, and the fit stops if V_PTAT does not rise smoothly with the master current.
+The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 uA at each temperature. At tt the first point of the -10 C and -15 C sweeps (0.15 to 0.25 uA) came out with V_PTAT 70 to 80 mV below its neighbours, and only in some of the runs, depending on the run before. A nested DC sweep jumps from the top current of one temperature to the bottom current of the next, and the solver settled on a wrong point there. We first took it for a second state of the NMOS SCCT and its followers. The search recorded as R30 in the design review found one equilibrium there instead: the master current swept up and down at tt, ss and ff and at -20, -10, 27 and 100 C showed no hysteresis (largest difference 0.006 mV), the follower loops cut open had one crossing each, and transients from forced low states returned to the same point. The wrong points were a DC-solver artefact of the nested sweep. The masters are now swept downwards from 0.75 uA to 0.25 uA, so each temperature starts from the solution at its top current, and the fit stops if V_PTAT does not rise smoothly with the master current.
 
 ## Solver stalls in the model's block decks
 
