@@ -1,58 +1,44 @@
-havenref supply current with EN low
+havenref current with EN low at every trim code
 .include $ROOT/circuit/havenref.sp
 .option method=gear reltol=1e-4
 
-* START, THEN EN LOW AT 150 US
+* START AT CODE 4, EN LOW AT 150 US, THEN CODES 5, 6, 7, 0, 1, 2, 3 EVERY 10 US FROM 300 US
 * A start from the supply ramp with EN high takes up to about 80 us at ss, 1.0 V and 100 C,
 * because the injector lets go at a few nanoamperes there and the OTA then charges its
 * compensation capacitor from a tail current that grows with the loop.
+* After EN falls the supply current decays with a time constant of about 16 us at ss, 1.0 V
+* and 100 C, so code 4 is held for 150 us. After a code change the switch nodes of open bits
+* settle within a few microseconds. The post script averages the last 4 us of each code's run
+* and prints its change from the 4 us before as idd_drift_na.
+* Each pin has a source of its own, so that its current is counted. A high trim pin ramps with
+* the supply, so its junctions never forward-bias.
 vdd vdd 0 pwl(0 0 10u {vdd})
 ven enx 0 pwl(0 0 10u {vdd} 150u {vdd} 150.2u 0)
 ren enx en 10k
-vt2 t2x 0 pwl(0 0 10u {vdd})
+vt0 t0x 0 pwl(0 0 300u 0 300.2u {vdd} 310u {vdd} 310.2u 0 320u 0 320.2u {vdd} 330u {vdd} 330.2u 0
++ 340u 0 340.2u {vdd} 350u {vdd} 350.2u 0 360u 0 360.2u {vdd})
+rt0 t0x t0 10k
+vt1 t1x 0 pwl(0 0 310u 0 310.2u {vdd} 330u {vdd} 330.2u 0 350u 0 350.2u {vdd})
+rt1 t1x t1 10k
+vt2 t2x 0 pwl(0 0 10u {vdd} 330u {vdd} 330.2u 0)
 rt2 t2x t2 10k
-rt1 t1 0 10k
-rt0 t0 0 10k
 
 * LOADS
 cref vref 0 10p
-viref iref irefx 0
-vload irefx 0 0.6
+vload iref 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
 
 .control
 set num_threads=1
-save v(vref) i(vdd) i(viref) @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] @n.xdut.xenable.xccp.nsg13_lv_pmos[ids] @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] @n.xdut.xenable.xccn.nsg13_lv_nmos[ids]
-tran 0.1u 300u
-meas tran vref_on avg v(vref) from=140u to=150u
-meas tran iref_on avg i(viref) from=140u to=150u
-meas tran idd_a avg i(vdd) from=250u to=300u
-meas tran vref_off find v(vref) at=300u
-meas tran iref_off_a avg i(viref) from=250u to=300u
-meas tran ptat_clamp_a avg @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] from=250u to=300u
-meas tran ctat_clamp_a avg @n.xdut.xenable.xccp.nsg13_lv_pmos[ids] from=250u to=300u
-meas tran ptat_gate_clamp_a avg @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] from=250u to=300u
-meas tran ctat_gate_clamp_a avg @n.xdut.xenable.xccn.nsg13_lv_nmos[ids] from=250u to=300u
-
-* A circuit that never ran proves nothing about its power-down.
-let ran = (vref_on gt 0.3) * (vref_on lt 0.7) * (iref_on gt 0.3e-6) * (iref_on lt 3e-6)
-let idd_na = -idd_a * 1e9
-if ran = 0
-  let idd_na = 1e6
-end
-let iref_off_na = iref_off_a * 1e9
-let ptat_clamp_na = ptat_clamp_a * 1e9
-let ctat_clamp_na = ctat_clamp_a * 1e9
-let ptat_gate_clamp_na = ptat_gate_clamp_a * 1e9
-let ctat_gate_clamp_na = ctat_gate_clamp_a * 1e9
-echo "idd_na = $&idd_na"
-echo "ran = $&ran"
-echo "vref_off_v = $&vref_off"
-echo "iref_off_na = $&iref_off_na"
-echo "ptat_master_clamp_na = $&ptat_clamp_na"
-echo "ctat_master_clamp_na = $&ctat_clamp_na"
-echo "ptat_gate_clamp_na = $&ptat_gate_clamp_na"
-echo "ctat_gate_clamp_na = $&ctat_gate_clamp_na"
+set wr_singlescale
+set wr_vecnames
+save v(enx) v(t0x) v(t1x) v(t2x) v(vref) i(vdd) i(ven) i(vt0) i(vt1) i(vt2) i(vload)
++ @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] @n.xdut.xenable.xccp.nsg13_lv_pmos[ids]
++ @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] @n.xdut.xenable.xccn.nsg13_lv_nmos[ids]
+tran 0.1u 370u
+wrdata power_down.dat enx t0x t1x t2x vref i(vdd) i(ven) i(vt0) i(vt1) i(vt2) i(vload)
++ @n.xdut.xenable.xcpp.nsg13_lv_pmos[ids] @n.xdut.xenable.xccp.nsg13_lv_pmos[ids]
++ @n.xdut.xenable.xcpn.nsg13_lv_nmos[ids] @n.xdut.xenable.xccn.nsg13_lv_nmos[ids]
 .endc
 .end

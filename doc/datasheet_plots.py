@@ -65,7 +65,7 @@ FIGURES = [
     ("iref_compliance", "iref_low_v", "IREF within 1 %, lowest load voltage", "V"),
     ("iref_compliance", "iref_high_v", "IREF within 1 %, highest load voltage", "V"),
     ("power_down", "idd_na", "Supply current, EN low, 100 C", "nA"),
-    ("power_down", "vref_off_v", "VREF 140 us after EN falls, 100 C", "V"),
+    ("power_down", "vref_off_v", "VREF 220 us after EN falls, 100 C", "V"),
 ]
 # The power_down bench runs only at 100 C, where its row stands.
 WHERE = {"power_down": " temp=100"}

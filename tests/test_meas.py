@@ -508,3 +508,136 @@ def test_en_level_post_fails_on_bad_file(tmp_path, damage):
     done, figures = run_script("en_level_post.py", tmp_path)
     assert done.returncode == 1
     assert figures == {}
+
+
+# POWER DOWN
+
+POWER_DOWN_VDD = 1.2
+POWER_DOWN_ORDER = (4, 5, 6, 7, 0, 1, 2, 3)
+POWER_DOWN_CLAMPS = ("@n.xdut.xenable.xcpp.nsg13_lv_pmos[ids]", "@n.xdut.xenable.xccp.nsg13_lv_pmos[ids]",
+                     "@n.xdut.xenable.xcpn.nsg13_lv_nmos[ids]", "@n.xdut.xenable.xccn.nsg13_lv_nmos[ids]")
+
+
+def pin_currents(code, worst):
+    """Settled source currents in A with EN low, signed as ngspice gives them, and their sum of magnitudes."""
+    currents = {"i(vdd)": -(40e-9 + 2e-9 * code + (30e-9 if code == worst else 0)), "i(ven)": 0.5e-9,
+                "i(vload)": 0.6e-9}
+    for bit in range(3):
+        currents[f"i(vt{bit})"] = -3e-9 if code >> bit & 1 else 0.2e-9
+    return currents, sum(abs(value) for value in currents.values())
+
+
+def write_power_down(folder, worst=7, order=POWER_DOWN_ORDER, running=True, drift=0.0, drop=()):
+    """A power-down record as the deck writes it.
+
+    EN falls at 150 us, the first code holds for 150 us and every other for 10 us. Each pin edge takes
+    0.2 us and draws 5 uA from VDD meanwhile. Each code's currents settle from 50 nA above, with a time
+    constant of 16 us after EN falls and 0.2 us after a code change. drift (A/s) keeps the worst
+    code's VDD current rising to the end of its run.
+    """
+    edge = 0.2e-6
+    starts = np.round([150e-6] + [300e-6 + 10e-6 * k for k in range(len(order) - 1)], 12)
+    time = np.round(np.arange(0, starts[-1] + 10e-6, 0.05e-6), 12)
+    columns = {"time": time, "enx": POWER_DOWN_VDD * np.clip((150e-6 + edge - time) / edge, 0, 1),
+               "vref": np.where(time < 150e-6, 0.5 if running else 0.0, 0.0)}
+
+    # PIN SOURCES
+    for bit in range(3):
+        points, levels = [0.0], [4 >> bit & 1]
+        for before, code, start in zip(order, order[1:], starts[1:]):
+            points += [start, start + edge]
+            levels += [before >> bit & 1, code >> bit & 1]
+        columns[f"t{bit}x"] = POWER_DOWN_VDD * np.interp(time, points, levels)
+
+    # SOURCE CURRENTS
+    columns["i(vdd)"] = np.full_like(time, -7e-6 if running else -1e-9)
+    columns["i(vload)"] = np.full_like(time, 1e-6 if running else 0.0)
+    for name in ("i(ven)", "i(vt0)", "i(vt1)", "i(vt2)"):
+        columns[name] = np.zeros_like(time)
+    for k, (code, start) in enumerate(zip(order, starts)):
+        held = time > start
+        currents, _ = pin_currents(code, worst)
+        for name, value in currents.items():
+            columns[name][held] = value
+        since = np.clip(time[held] - start - edge, 0, None)
+        tau = 16e-6 if k == 0 else 0.2e-6
+        columns["i(vdd)"][held] -= 50e-9 * np.exp(-since / tau) + drift * since * (code == worst)
+        if k > 0:
+            columns["i(vdd)"][(time > start) & (time < start + edge)] = -5e-6
+
+    for name, value in zip(POWER_DOWN_CLAMPS, (4e-9, 3e-9, 0.6e-9, 0.5e-9)):
+        columns[name] = np.full_like(time, value)
+    for name in drop:
+        del columns[name]
+    write_wrdata(folder / "power_down.dat", columns)
+
+
+def run_power_down(folder):
+    return run_script("power_down_post.py", folder, SIGNOFF_VDD=str(POWER_DOWN_VDD))
+
+
+@pytest.mark.parametrize("worst", [4, 3, 7])
+def test_power_down_post_takes_worst_code_wherever_it_is_held(tmp_path, worst):
+    # Code 4 is held first, right after EN falls, and code 3 last.
+    write_power_down(tmp_path, worst=worst)
+    done, figures = run_power_down(tmp_path)
+    assert done.returncode == 0, done.stderr
+    currents, total = pin_currents(worst, worst)
+    assert figures["worst_code"] == worst
+    assert figures["idd_na"] == pytest.approx(total * 1e9, rel=1e-4)
+    for code in range(8):
+        assert figures[f"idd_code{code}_na"] == pytest.approx(pin_currents(code, worst)[1] * 1e9, rel=1e-4)
+    for pin, name in (("vdd", "i(vdd)"), ("en", "i(ven)"), ("trim0", "i(vt0)"), ("trim1", "i(vt1)"),
+                      ("trim2", "i(vt2)"), ("iref", "i(vload)")):
+        assert figures[f"{pin}_na"] == pytest.approx(abs(currents[name]) * 1e9, rel=1e-4)
+    assert figures["idd_drift_na"] < 0.01
+    assert figures["ptat_master_clamp_na"] == pytest.approx(4.0)
+    assert figures["ctat_gate_clamp_na"] == pytest.approx(0.5)
+    assert figures["ran"] == 1
+
+
+def test_power_down_post_counts_pins_by_magnitude():
+    # A high trim pin draws current (negative in ngspice) and a low one gives it back; both add.
+    currents, total = pin_currents(7, 7)
+    assert total == pytest.approx(40e-9 + 14e-9 + 30e-9 + 0.5e-9 + 0.6e-9 + 9e-9)
+
+
+def test_power_down_post_shows_unsettled_current(tmp_path):
+    # 1 nA/us still rising at the end of the last code reads 4 nA between its last two 4 us spans.
+    write_power_down(tmp_path, worst=5, order=(4, 6, 7, 0, 1, 2, 3, 5), drift=1e-9 / 1e-6)
+    done, figures = run_power_down(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["worst_code"] == 5
+    assert figures["idd_drift_na"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_power_down_post_dead_circuit_fails_the_row(tmp_path):
+    write_power_down(tmp_path, running=False)
+    done, figures = run_power_down(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["ran"] == 0
+    assert figures["idd_na"] == 1e6
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_column", "code_missing", "code_twice", "short_code", "no_en_edge"])
+def test_power_down_post_fails_on_bad_file(tmp_path, damage):
+    if damage == "no_column":
+        write_power_down(tmp_path, drop=("i(vt1)",))
+    elif damage == "code_missing":
+        write_power_down(tmp_path, order=(4, 5, 6, 7, 0, 1, 2))
+    elif damage == "code_twice":
+        write_power_down(tmp_path, order=(4, 5, 6, 7, 0, 1, 2, 3, 5))
+    elif damage == "no_en_edge":
+        write_power_down(tmp_path)
+        data = wrdata.read(tmp_path / "power_down.dat")
+        data["enx"][:] = POWER_DOWN_VDD
+        write_wrdata(tmp_path / "power_down.dat", data)
+    elif damage == "short_code":
+        write_power_down(tmp_path)
+        data = wrdata.read(tmp_path / "power_down.dat")
+        write_wrdata(tmp_path / "power_down.dat", {name: values[data["time"] < 370e-6 - 4e-6]
+                                                    for name, values in data.items()})
+    done, figures = run_power_down(tmp_path)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert figures == {}
