@@ -168,3 +168,19 @@ The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 u
 ## Model spread widened by chance correlations
 
 The first model drew each mismatch sample as a normal combination of the 24 block samples over all terms at once, so it kept every correlation that those samples showed. Between terms that share no device, such as the two OTA errors or the PTAT OTA error and the CTAT legs, those correlations reached 0.3 to 0.4 by chance, and they raised the model's 3-sigma spread to 3.4 to 4.1 % against 2.6 to 3.1 % from the transistors' 40 samples. Each term's own sigma agreed with the transistors (the PTAT loop error 2.2 mV in the model against 2.25 mV read from the whole circuit at tt). The model now draws groups of terms that share devices independently: the PTAT master with both SCCT feeds and every PTAT leg, the CTAT master with its legs, each OTA, and the resistor bank. The OTA deck of a block sample also draws from a seed of its own, because with the core deck's seed its first devices took the same numbers as the core's first devices.
+
+## Trim pins in the power-down current
+
+`power_down` counted the VDD current alone, at code 4. Once it counted every source (VDD, EN, each TRIM pin and the IREF load) at all eight codes, it read 108.7 nA at fast_hot against 100 nA with the trim block of commit f0f3d0c, at code 7: 61.2 nA from VDD and 15.4 nA into each high TRIM pin. The pin current was gate tunnelling in the trim inverter, whose 0.3u/4u NMOS stack and 0.6u/2u PMOS put 3.6 um2 of thin oxide on the pin. Tunnelling falls faster than the gate area with length. In an operating point of one trim bit at fast_hot, a pin high draws 1.9 nA into a 0.3u/0.5u inverter, 0.36 nA into a stack of two 0.15u/0.25u NMOS, and 0.023 nA into a stack of two 0.15u/0.13u NMOS. The 0.25u stack also leaked 1.6 nA from VDD with the pin low, against 0.3 nA for the minimum length.
+
+Each trim inverter is now a stack of two 0.15u/0.13u NMOS under one 0.15u/0.5u PMOS, and the switches are unchanged. Every pin draws under 0.03 nA at either level, with EN low and with EN high, at the three corners at 100 C (from copies of `power_down` with EN held high and with EN low, commit adfc553), and row power_down_current reads 16.3, 3.85 and 62.7 nA at tt, slow_cold and fast_hot (`power_down` on the same commit). A stack of two minimum PMOS in place of the 0.5u PMOS stopped `power_up` at tt and 100 C with "timestep too small" on its EN edge, which the single PMOS does not.
+
+The 62.7 nA at fast_hot is above the 50 nA we aim at. An operating point with EN low at fast_hot and code 7 splits the 61.5 nA from VDD into 23.5 nA in the start-up block, 22.1 nA in the enable block, 14.6 nA in the core and 1.3 nA in the trim block. The largest paths are:
+- the top device of the 24-device sink bias stack, 12.8 nA, which feeds the gate current of the stack and 4.5 nA through the open bias switch
+- the NMOS followers of the two NMOS SCCT gates (0.5u/0.25u, gate near VSS and drain at VDD), 6.4 and 5.1 nA of channel leakage
+- the en_off inverter PMOS, 5.7 nA, which feeds the gate current of the clamps and hold devices on en_off
+- the Schmitt feedback NMOS, 4.9 nA, through the lower Schmitt NMOS that is off with EN low
+- the master clamps, 4.9 and 4.8 nA, through the NMOS stage and its footer in each OTA
+- the decision inverter PMOS (2.9 nA each) and the PMOS that holds each injector off (2.2 nA each)
+
+None of these is in the trim block, so reaching 50 nA needs changes in the start-up, enable or core blocks.
