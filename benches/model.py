@@ -478,6 +478,8 @@ def transistors(bench):
             raise Failure(f"the whole-circuit sweep of code {code} stopped early or left the model's grid")
         if not (tc.inside(data["vref"], *VREF_RUNNING) and tc.inside(data["iref"], *IREF_RUNNING)):
             raise Failure(f"the whole circuit does not run at code {code}")
+        if max(tc.bend(temp, data["vref"]), tc.bend(temp, data["iref"])) > tc.BEND_LIMIT:
+            raise Failure(f"the whole-circuit sweep of code {code} has a point off its curve")
         vref.append(data["vref"][order])
         iref.append(data["iref"][order] * 1e-6)  # the tempco bench writes IREF in uA
     return np.array(vref), np.array(iref)

@@ -33,6 +33,11 @@ set wr_vecnames
 * temperature is not needed and failed to converge for some mismatch samples.
 let vhigh = @vdd[dc]
 set vhigh = "$&vhigh"
+* When gmin and source stepping both fail, ngspice takes the state after a short transient as
+* the operating point. Its default of 10 us left the first point 37 mV low at tt and 21 mV low
+* at fs and 100 C in mismatch samples, so the transient runs 200 us, well past the slowest
+* start seen from EN (about 30 us).
+optran 1 1 1 100n 200u 0
 foreach code 0 1 2 3 4 5 6 7
   let c = $code
   let b2 = floor(c / 4)

@@ -13,6 +13,9 @@ IREF_RUNNING = (0.3, 3.0)  # uA
 # A code whose VREF or IREF leaves its running window anywhere in the sweep has not
 # started (or has collapsed), so its flat dead output must not read as a good TC.
 DEAD_TC = 1e6  # ppm/C
+# A point off its own curve is a state that the solver found apart from its neighbours, such as
+# an unsettled fallback at the first point, so no TC of that sample can be trusted.
+UNCONFIRMED_CODE = -1
 
 
 def main():
@@ -20,6 +23,7 @@ def main():
     vref_tc = {}
     iref_tc = {}
     dead = []
+    unconfirmed = []
     try:
         for code in CODES:
             path = folder / f"tempco_code{code}.dat"
@@ -29,6 +33,10 @@ def main():
                 dead.append(code)
                 vref_tc[code] = iref_tc[code] = DEAD_TC
                 continue
+            if max(tc.bend(temp, data["vref"]), tc.bend(temp, data["iref"])) > tc.BEND_LIMIT:
+                unconfirmed.append(code)
+                vref_tc[code] = iref_tc[code] = DEAD_TC
+                continue
             vref_tc[code] = tc.box_tc_ppm(temp, data["vref"])
             iref_tc[code] = tc.box_tc_ppm(temp, data["iref"])
         best = tc.best_code(vref_tc)
@@ -36,14 +44,22 @@ def main():
         print(f"tempco_post: {error}", file=sys.stderr)
         return 1
 
-    print(f"vref_tc_ppm = {vref_tc[best]:.6g}")
-    print(f"iref_tc_ppm = {iref_tc[best]:.6g}")
-    print(f"best_code = {best}")
+    if unconfirmed:
+        print(f"vref_tc_ppm = {DEAD_TC:g}")
+        print(f"iref_tc_ppm = {DEAD_TC:g}")
+        print(f"best_code = {UNCONFIRMED_CODE}")
+    else:
+        print(f"vref_tc_ppm = {vref_tc[best]:.6g}")
+        print(f"iref_tc_ppm = {iref_tc[best]:.6g}")
+        print(f"best_code = {best}")
     for code in CODES:
         print(f"vref_tc_code{code}_ppm = {vref_tc[code]:.6g}")
-    print(f"running = {0 if dead else 1}")
+    print(f"running = {0 if dead or unconfirmed else 1}")
     if dead:
         print(f"tempco_post: codes {dead} leave the running window; they print {DEAD_TC:g} ppm/C", file=sys.stderr)
+    if unconfirmed:
+        print(f"tempco_post: codes {unconfirmed} have a point off their curve by more than {tc.BEND_LIMIT:g} of "
+              f"the mean, so the sample prints {DEAD_TC:g} ppm/C and best code {UNCONFIRMED_CODE}", file=sys.stderr)
     return 0
 
 

@@ -150,6 +150,68 @@ def test_best_code_rejects_bad_input(tcs):
         tc.best_code(tcs)
 
 
+# SWEEP CONTINUITY
+# Real sweeps of the tempco bench: sample 38 at tt, code 4, whose first point came from an
+# unsettled 10 us transient fallback (commit f0f3d0c), and the nominal fast_hot sweep of code 7,
+# whose bend near 100 C is the largest seen on a real curve.
+FIRST_POINT_OFF = CASES / "tempco_first_point_off.dat"
+LARGEST_BEND = CASES / "tempco_largest_bend.dat"
+
+
+def test_bend_of_parabola():
+    temp = np.arange(100, -25, -5, dtype=float)
+    value = 0.5 - 1e-4 * (temp - 40) - 1e-6 * (temp - 40) ** 2
+    assert tc.bend(temp, value) == pytest.approx(2e-6 * 25 / value.mean(), rel=1e-6)
+
+
+def test_bend_of_line_is_zero():
+    temp = np.arange(-20, 105, 5, dtype=float)
+    assert tc.bend(temp, 0.5 + 3e-4 * temp) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3, 20e-3])
+def test_bend_tells_first_point_off_from_real_curve(offset):
+    data = wrdata.read(LARGEST_BEND, need=("vref", "iref"))
+    temp, vref = data["temp-sweep"], data["vref"]
+    assert 2e-4 < tc.bend(temp, vref) < tc.BEND_LIMIT
+    assert 2e-4 < tc.bend(temp, data["iref"]) < tc.BEND_LIMIT
+    garbled = vref.copy()
+    garbled[0] += offset
+    assert tc.bend(temp, garbled) > tc.BEND_LIMIT
+
+
+def test_bend_catches_real_first_point_off():
+    data = wrdata.read(FIRST_POINT_OFF, need=("vref", "iref"))
+    temp = data["temp-sweep"]
+    assert tc.bend(temp, data["vref"]) > 20 * tc.BEND_LIMIT
+    assert tc.bend(temp[1:], data["vref"][1:]) < tc.BEND_LIMIT
+
+
+def test_bend_takes_largest_in_either_order():
+    temp = np.arange(0, 50, 5, dtype=float)
+    small, large = np.full(10, 0.5), np.full(10, 0.5)
+    small[0] += 1e-3
+    small[-1] += 4e-3
+    large[0] += 4e-3
+    large[-1] += 1e-3
+    assert tc.bend(temp, small) == pytest.approx(4e-3 / small.mean(), rel=1e-9)
+    assert tc.bend(temp, large) == pytest.approx(4e-3 / large.mean(), rel=1e-9)
+
+
+@pytest.mark.parametrize("temp, value", [
+    ([0, 5], [1, 1.1]),
+    ([0, 5, 10], [1, 1.1]),
+    ([0, 5, 15], [1, 1.1, 1.2]),
+    ([0, 0, 0], [1, 1.1, 1.2]),
+    ([0, np.nan, 10], [1, 1.1, 1.2]),
+    ([0, 5, 10], [1, np.nan, 1.2]),
+    ([0, 5, 10], [-1, 0, 1]),
+])
+def test_bend_rejects_bad_input(temp, value):
+    with pytest.raises(ValueError):
+        tc.bend(temp, value)
+
+
 # SETTLING
 
 def test_crossing_time_by_edge():
@@ -356,8 +418,8 @@ def test_stability_bench_fails_without_netlist(tmp_path):
 
 # POST SCRIPTS
 
-def write_tempco(folder, skip=None, dead=None):
-    temp = np.linspace(-20, 100, 25)
+def write_tempco(folder, skip=None, dead=None, garbled=None):
+    temp = np.linspace(100, -20, 25)
     for code in range(8):
         if code == skip:
             continue
@@ -365,6 +427,8 @@ def write_tempco(folder, skip=None, dead=None):
         vref = 0.5 * (1 + curvature * (temp - 40) ** 2)
         if code == dead:
             vref = np.where(temp > 80, 1e-3, vref)
+        if code == garbled:
+            vref[0] -= 20e-3
         iref = 1.0 * (1 + 3e-4 * (temp - 40)) + 0.01 * code
         write_wrdata(folder / f"tempco_code{code}.dat", {"temp-sweep": temp, "vref": vref, "iref": iref})
     return temp
@@ -397,6 +461,30 @@ def test_tempco_post_marks_a_dead_code(tmp_path, dead):
     assert figures["running"] == 0
     assert figures[f"vref_tc_code{dead}_ppm"] == 1e6
     assert figures["best_code"] == (4 if dead == 5 else 5)
+
+
+@pytest.mark.parametrize("garbled", [5, 2])
+def test_tempco_post_fails_a_sample_with_a_point_off_its_curve(tmp_path, garbled):
+    write_tempco(tmp_path, garbled=garbled)
+    done, figures = run_script("tempco_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["vref_tc_ppm"] == 1e6
+    assert figures["iref_tc_ppm"] == 1e6
+    assert figures["best_code"] == -1
+    assert figures["running"] == 0
+    assert figures[f"vref_tc_code{garbled}_ppm"] == 1e6
+    assert figures[f"vref_tc_code{7 - garbled}_ppm"] < 1e3
+    assert f"codes [{garbled}]" in done.stderr
+
+
+def test_tempco_post_passes_the_largest_real_bend(tmp_path):
+    for code in range(8):
+        shutil.copy(LARGEST_BEND, tmp_path / f"tempco_code{code}.dat")
+    done, figures = run_script("tempco_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["running"] == 1
+    assert figures["best_code"] == 0
+    assert figures["vref_tc_ppm"] == pytest.approx(204.1, abs=0.05)
 
 
 def test_inside_window():

@@ -398,6 +398,36 @@ def test_whole_deck_is_the_tempco_bench(tmp_path, monkeypatch):
         bench.whole_deck(Path("header.spice"), Path("cells.spice"), Path("/top/havenref.sp"))
 
 
+class SweptBench:
+    header = Path("header.spice")
+    netlist = Path("cells.spice")
+
+    def __init__(self, garbled):
+        self.garbled = garbled
+
+    def run(self, name, deck):
+        pass
+
+    def read(self, name):
+        path = CASES / ("tempco_first_point_off.dat" if name == f"tempco_code{self.garbled}.dat"
+                        else "tempco_largest_bend.dat")
+        return wrdata.read(path)
+
+
+def test_transistor_sweeps_are_read_in_temperature_order():
+    vref, iref = bench.transistors(SweptBench(garbled=None))
+    real = wrdata.read(CASES / "tempco_largest_bend.dat")
+    assert vref.shape == iref.shape == (len(CODES), len(bench.TEMPS))
+    assert vref[0, 0] == real["vref"][-1] and vref[0, -1] == real["vref"][0]
+    assert iref[0, 0] == pytest.approx(real["iref"][-1] * 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("garbled", [0, 7])
+def test_transistor_sweep_with_a_point_off_its_curve_fails(garbled):
+    with pytest.raises(bench.Failure, match=f"code {garbled} has a point off"):
+        bench.transistors(SweptBench(garbled))
+
+
 def test_mismatch_header_keeps_the_other_options(tmp_path):
     header = ".option seed=1 reltol=1e-4\n.temp 27\n"
     assert ".option seed=7 reltol=1e-4" in bench.mismatch_header(header, 7)
