@@ -22,13 +22,15 @@ DATASHEET_FLAGS ?=
 
 all: characterise
 
-# The nominal circuit only: the mismatch samples of the trimmed-TC rows belong to make test.
+# The nominal circuit only, with the eight codes of tempco side by side beside power_up at 27 C.
+# The mismatch samples of the trimmed-TC rows belong to make test. Each one-code run reads as a
+# miss of the best-code rows, so tempco may exit 1, and the summary checks every code's line.
 characterise: gds
 	mkdir -p $(OUT)
-	$(SIGNOFF) sim $(CONFIG) power_up --corner tt --samples 0 > $(OUT)/power_up.txt 2>&1 & power_up=$$!; \
-	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 > $(OUT)/tempco.txt 2>&1; tempco=$$?; \
+	$(SIGNOFF) sim $(CONFIG) power_up --corner tt --samples 0 --at temp=27 > $(OUT)/power_up.txt 2>&1 & power_up=$$!; \
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 --at only_code=0,1,2,3,4,5,6,7 > $(OUT)/tempco.txt 2>&1; tempco=$$?; \
 	wait $$power_up || { cat $(OUT)/power_up.txt; exit 1; }; \
-	test $$tempco = 0 || { cat $(OUT)/tempco.txt; exit 1; }
+	test $$tempco -le 1 || { cat $(OUT)/tempco.txt; exit 1; }
 	$(PYTHON) meas/summary.py $(CONFIG) $(OUT)/power_up.txt $(OUT)/tempco.txt
 
 test: pytest own_rules signoff pending

@@ -25,6 +25,12 @@ xdut vdd 0 en t0 t1 t2 vref iref havenref
 * of the sink bias stalled gmin stepping at ff and 100 C.
 .nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
 
+* ONE CODE OR ALL
+* A run with only_code at 0 to 7 sweeps that code alone, so that the codes of a quick
+* characterisation can run side by side. Every row runs all eight.
+.param only_code=-1
+.csparam only_code={only_code}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,7 +44,13 @@ set vhigh = "$&vhigh"
 * at fs and 100 C in mismatch samples, so the transient runs 200 us, well past the slowest
 * start seen from EN (about 30 us).
 optran 1 1 1 100n 200u 0
-foreach code 0 1 2 3 4 5 6 7
+let only = only_code
+if only ge 0
+  set codes = ( $&only )
+else
+  set codes = ( 0 1 2 3 4 5 6 7 )
+end
+foreach code $codes
   let c = $code
   let b2 = floor(c / 4)
   let b1 = floor(c / 2) - 2 * b2

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,6 +19,18 @@ DEAD_TC = 1e6  # ppm/C
 UNCONFIRMED_CODE = -1
 
 
+def swept_codes(only_code):
+    """The codes that the deck swept: all of them, or the one that only_code names."""
+    if only_code is None:
+        return list(CODES)
+    code = float(only_code)
+    if code == -1:
+        return list(CODES)
+    if not math.isfinite(code) or code != int(code) or int(code) not in CODES:
+        raise ValueError(f"only_code {only_code} is not a trim code")
+    return [int(code)]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vref_tc = {}
@@ -25,7 +38,8 @@ def main():
     dead = []
     unconfirmed = []
     try:
-        for code in CODES:
+        codes = swept_codes(os.environ.get("SIGNOFF_ONLY_CODE"))
+        for code in codes:
             path = folder / f"tempco_code{code}.dat"
             data = wrdata.read(path, need=("vref", "iref"))
             temp = next(iter(data.values()))
@@ -52,7 +66,7 @@ def main():
         print(f"vref_tc_ppm = {vref_tc[best]:.6g}")
         print(f"iref_tc_ppm = {iref_tc[best]:.6g}")
         print(f"best_code = {best}")
-    for code in CODES:
+    for code in codes:
         print(f"vref_tc_code{code}_ppm = {vref_tc[code]:.6g}")
     print(f"running = {0 if dead or unconfirmed else 1}")
     if dead:

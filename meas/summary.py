@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Prints the typical-corner characterisation from `signoff sim` output.
 
-Reads the `power_up tt:` and `tempco tt:` lines (the plain 27 C runs) and prints
-VREF, IREF, the best trim code and its TC, and which blocks were simulated as
-extracted and which as schematics. A missing line or figure fails.
+Reads the `power_up tt temp=27.0:` line and the eight `tempco tt only_code=K:` lines of
+the one-code runs, and prints VREF, IREF, the best trim code and its TC, and which blocks
+were simulated as extracted and which as schematics. A missing line or figure fails.
 """
 import re
 import sys
@@ -15,19 +15,39 @@ WANTED = {
 }
 
 
-def figures(text, bench, corner="tt"):
-    """The figures of the one line `BENCH CORNER: k=v, k=v` (no temp= or other variant)."""
-    head = f"{bench} {corner}:"
-    lines = [l for l in text.splitlines() if l.startswith(head)]
-    if len(lines) != 1:
-        raise ValueError(f"expected one '{head}' line, found {len(lines)}")
+def items(line, head):
     out = {}
-    for item in lines[0][len(head):].split(","):
+    for item in line[len(head):].split(","):
         key, sep, value = item.strip().partition("=")
         if not sep:
             raise ValueError(f"unparsed item '{item.strip()}' in '{head}' line")
         out[key.strip()] = value.strip()
     return out
+
+
+def figures(text, bench, corner="tt", variant=""):
+    """The figures of the one line `BENCH CORNER[ VARIANT]: k=v, k=v`."""
+    head = f"{bench} {corner}{' ' + variant if variant else ''}:"
+    lines = [l for l in text.splitlines() if l.startswith(head)]
+    if len(lines) != 1:
+        raise ValueError(f"expected one '{head}' line, found {len(lines)}")
+    return items(lines[0], head)
+
+
+def code_runs(text, corner="tt"):
+    """The figures of each one-code run `tempco CORNER only_code=K: ...`, by code, for codes 0 to 7."""
+    runs = {}
+    for line in text.splitlines():
+        found = re.match(rf"tempco {corner} only_code=([^:\s]+):", line)
+        if not found:
+            continue
+        code = float(found.group(1))
+        if code != int(code) or int(code) in runs:
+            raise ValueError(f"code {found.group(1)} is not a code or is run twice")
+        runs[int(code)] = items(line, found.group(0))
+    if sorted(runs) != list(range(8)):
+        raise ValueError(f"one-code tempco runs of codes {sorted(runs)}, not 0 to 7")
+    return runs
 
 
 def number(text):
@@ -39,6 +59,19 @@ def number(text):
     if abs(high - low) > 1e-4 * max(abs(low), abs(high)):
         raise ValueError(f"figure printed twice with different values: {text}")
     return low
+
+
+def best_run(runs):
+    """The figures of the code with the lowest VREF TC, the lower code on a tie."""
+    got = {}
+    for code, figs in runs.items():
+        for key in WANTED["tempco"]:
+            if key not in figs:
+                raise ValueError(f"tempco code {code}: no figure {key}")
+        got[code] = {key: number(figs[key]) for key in WANTED["tempco"]}
+        if got[code]["best_code"] != code:
+            raise ValueError(f"the run of code {code} names code {got[code]['best_code']:g}")
+    return got[min(sorted(got), key=lambda code: got[code]["vref_tc_ppm"])]
 
 
 def schematic_blocks(text):
@@ -64,13 +97,13 @@ def blocks(cells, power_up_text, tempco_text):
 
 
 def summary(power_up_text, tempco_text):
+    figs = figures(power_up_text, "power_up", variant="temp=27.0")
     got = {}
-    for bench, text in (("power_up", power_up_text), ("tempco", tempco_text)):
-        figs = figures(text, bench)
-        for key in WANTED[bench]:
-            if key not in figs:
-                raise ValueError(f"{bench}: no figure {key}")
-            got[key] = number(figs[key])
+    for key in WANTED["power_up"]:
+        if key not in figs:
+            raise ValueError(f"power_up: no figure {key}")
+        got[key] = number(figs[key])
+    got.update(best_run(code_runs(tempco_text)))
     return got
 
 

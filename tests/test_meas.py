@@ -487,6 +487,43 @@ def test_tempco_post_passes_the_largest_real_bend(tmp_path):
     assert figures["vref_tc_ppm"] == pytest.approx(204.1, abs=0.05)
 
 
+@pytest.mark.parametrize("code", [2, 6])
+def test_tempco_post_reads_one_code_when_only_code_names_it(tmp_path, code):
+    write_tempco(tmp_path, skip=7 - code)
+    done, figures = run_script("tempco_post.py", tmp_path, SIGNOFF_ONLY_CODE=f"{code}.0")
+    assert done.returncode == 0, done.stderr
+    assert figures["best_code"] == code
+    assert set(figures) == {"vref_tc_ppm", "iref_tc_ppm", "best_code", f"vref_tc_code{code}_ppm", "running"}
+    assert figures["vref_tc_ppm"] == figures[f"vref_tc_code{code}_ppm"]
+    mean_square = np.mean((np.linspace(100, -20, 25) - 40) ** 2)
+    curvature = 1e-6 * (1 + abs(code - 5))
+    assert figures["vref_tc_ppm"] == pytest.approx(curvature * 60**2 / ((1 + curvature * mean_square) * 120) * 1e6,
+                                                   rel=1e-5)
+
+
+def test_tempco_post_reads_every_code_for_the_default_only_code(tmp_path):
+    write_tempco(tmp_path)
+    done, figures = run_script("tempco_post.py", tmp_path, SIGNOFF_ONLY_CODE="-1")
+    assert done.returncode == 0, done.stderr
+    assert figures["best_code"] == 5
+    assert all(f"vref_tc_code{code}_ppm" in figures for code in range(8))
+
+
+@pytest.mark.parametrize("only", ["8", "2.5", "two", "inf", ""])
+def test_tempco_post_fails_on_a_code_it_cannot_read(tmp_path, only):
+    write_tempco(tmp_path)
+    done, figures = run_script("tempco_post.py", tmp_path, SIGNOFF_ONLY_CODE=only)
+    assert done.returncode == 1
+    assert figures == {}
+
+
+def test_tempco_post_fails_when_the_named_code_was_not_swept(tmp_path):
+    write_tempco(tmp_path, skip=4)
+    done, figures = run_script("tempco_post.py", tmp_path, SIGNOFF_ONLY_CODE="4")
+    assert done.returncode == 1
+    assert figures == {}
+
+
 def test_inside_window():
     assert tc.inside([0.4, 0.5, 0.6], 0.3, 0.7)
     assert not tc.inside([0.4, 0.5, 0.71], 0.3, 0.7)
