@@ -1,6 +1,9 @@
 havenref with EN held between the rails
 .include $ROOT/circuit/havenref.sp
-.option method=gear reltol=1e-4
+* The truncation error is taken as estimated (trtol=1, against 7 by default). With the default,
+* a step across an EN edge at ff and -20 C now and then stopped the run on "timestep too small"
+* at node en, and tighter steps move no figure.
+.option method=gear reltol=1e-4 trtol=1
 
 * EN AT 0.7 VDD, THEN VDD, THEN STEPS OF 0.05 VDD DOWN TO 0.3 VDD AND BACK TO 0.7 VDD
 vdd vdd 0 {vdd}

@@ -1,6 +1,9 @@
 havenref power-up at the nominal trim code
 .include $ROOT/circuit/havenref.sp
-.option method=gear reltol=1e-4
+* The truncation error is taken as estimated (trtol=1, against 7 by default). With the default,
+* a step across an EN edge at ff and -20 C now and then stopped the run on "timestep too small"
+* at node en, and tighter steps move no figure.
+.option method=gear reltol=1e-4 trtol=1
 
 * SUPPLY RAMP, THEN AN EN LOW-HIGH CYCLE
 vdd vdd 0 pwl(0 0 20u {vdd})
