@@ -73,7 +73,7 @@ The figures below were printed by the sign-off step of the CI run `.ci/run` on a
 
 Stretch goals at tt, which gate nothing: the VREF TC of 78.1 ppm/C misses the 60 ppm/C goal, because the curvature of V_CTAT sets a floor near 70 ppm/C, and the IREF TC of 184.4 ppm/C meets the 300 ppm/C goal.
 
-The longest injector run with EN between the rails rose from 3.55 to 4.86 us at slow_cold with the grounded compensation capacitor, close to its own limit of 5 us. signoff also noted that one operating point of `tempco` (a starting point of one code's sweep, for sample 13 at fast_hot and sample 38 at tt) and the initial point of `en_level` at slow_cold converged only by ngspice's transient fallback. Those runs met their rows, and the model agrees with the nominal `tempco` sweeps within 0.26 mV.
+The longest injector run with EN between the rails rose from 3.55 to 4.86 us at slow_cold with the grounded compensation capacitor, close to its own limit of 5 us. signoff also noted that one operating point of `tempco` (a starting point of one code's sweep, for sample 13 at fast_hot and sample 38 at tt) and the initial point of `en_level` at slow_cold converged only by ngspice's transient fallback. Those runs met their rows, and the model agrees with the nominal `tempco` sweeps within 0.26 mV. The fallback of `tempco` now runs 200 us instead of 10 us, because its short default had left the first point of a sweep off its curve, and a sample whose sweep has a point off its curve now fails its rows (see the design notes).
 
 ### Model
 
@@ -83,7 +83,7 @@ In the CI run the model picked the same best code as the transistors at the thre
 
 ### Crossings
 
-`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit eb7a472). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
+`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit eb7a472). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing. With a tighter truncation error in `en_level` and `power_up` both complete (commit 1328177, see `doc/crossings.md`).
 
 ### Layout
 
@@ -91,7 +91,7 @@ The SCCT core is drawn by `layout/scct_core.py` on the kit's PCells: the PMOS mi
 
 ![SCCT core layout](doc/scct_core_layout.png)
 
-Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach, the start from a supply ramp with EN tied high at fs, 1.0 V and 100 C, and the two crossing runs that stopped on a timestep error. Every part of the specification is built.
+Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach, and the start from a supply ramp with EN tied high at fs, 1.0 V and 100 C. Every part of the specification is built.
 
 ## Planted faults
 

@@ -121,3 +121,14 @@ Run of `make crossings` on commit 1af84ce, 25 Dec 2026, after the OTA compensati
 Both loops keep at least 68 degrees of phase margin, VREF rejects the supply by at least 22.5 dB at every frequency from 10 Hz to 10 MHz and by at least 40.6 dB at 1 kHz, and wake-up from EN settles within 21 us everywhere. The VREF and IREF misses at the resistor crossings, and the rows that fail with them, are as before. One failure is new:
 - At fs_cold, row startup fails at its 100 C point (fs, 1.0 V, 100 C). With EN tied high, the start from the supply ramp has not settled 70 us after the ramp (VREF 0.12 V), and `power_down` finds the circuit not yet running 140 us after the ramp. The start-up sink runs from a low supply during the ramp, so the injector lets go at a few nanoamperes, and the OTA must then charge 15 pF from a tail current that grows only with the loop. The EN cycle in the same run starts the loops (VREF 0.520 V). Row crossing_ramp_start of `signoff/havenref_crossings.toml` now holds this case, and it stays on the pending list. One attempt is recorded in `doc/attempts/ramp_start_1_sink_and_injector.md`.
 - Two runs stopped with "timestep too small, trouble with node en" on an EN edge, so they printed no figure: `en_level` at ff_wcs_cold (rows en_high_level and en_mid_level, blank above) and `power_up` at ff_wcs_hot_1v0 at -20 C (row startup, blank above). The same decks complete with `trtol=1` added to their options, and with trapezoidal integration or a 1 TOhm shunt on every node: `en_level` at ff_wcs_cold then prints a VREF shift of 0.0008 mV, and `power_up` at ff_wcs_hot_1v0 and -20 C prints VREF 0.4498 V with both injectors off (started = 0 from the VREF window, as at the other resistor crossings). The benches were not changed, and these two runs are on the pending list.
+
+## EN-edge runs with the tighter truncation error
+
+The two runs that stopped on an EN edge were run again with `signoff sim` on a copy of the configuration with the crossing corners, on commit 1328177, where `en_level` and `power_up` take the truncation error as estimated (trtol=1). Both complete.
+
+| run | figures |
+|---|---|
+| `en_level` at ff_wcs_cold | VREF shift 0.0008 mV (en_high_level met), longest injector run 1.449 us (en_mid_level met), 4 injector runs |
+| `power_up` at ff_wcs_hot_1v0, -20 C | VREF 0.4498 V, IREF 0.818 uA, both injectors below 0.1 pA, ramp and EN cycle within 0.008 mV, started = 0 |
+
+The start-up test of `power_up` fails there only on its VREF window (0.45 to 0.55 V), as at the other resistor crossings, which row crossing_vref holds. The other ten crossings were not run again.

@@ -168,3 +168,15 @@ The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 u
 ## Model spread widened by chance correlations
 
 The first model drew each mismatch sample as a normal combination of the 24 block samples over all terms at once, so it kept every correlation that those samples showed. Between terms that share no device, such as the two OTA errors or the PTAT OTA error and the CTAT legs, those correlations reached 0.3 to 0.4 by chance, and they raised the model's 3-sigma spread to 3.4 to 4.1 % against 2.6 to 3.1 % from the transistors' 40 samples. Each term's own sigma agreed with the transistors (the PTAT loop error 2.2 mV in the model against 2.25 mV read from the whole circuit at tt). The model now draws groups of terms that share devices independently: the PTAT master with both SCCT feeds and every PTAT leg, the CTAT master with its legs, each OTA, and the resistor bank. The OTA deck of a block sample also draws from a seed of its own, because with the core deck's seed its first devices took the same numbers as the core's first devices.
+
+## Unsettled first point of a tempco sweep
+
+`tempco` with 40 samples at tt (commit f0f3d0c) read 671.7 ppm/C at code 4 of sample 38. The first point of that sweep, at 100 C, lay at 0.4600 V against 0.4977 V at 95 C. A copy of the same deck at fs, 1.32 V and 100 C put the first point of code 0 of sample 20 21 mV below its curve (570 ppm/C). At both points gmin and source stepping had failed, and ngspice had taken the state after its transient fallback, which runs only 10 us by default and stopped before the loops had settled. The next point, reached by continuation, was back on the curve.
+
+The fallback now runs 200 us (`optran` in the deck). Both first points then sit on their curves (0.4971 V and 0.4781 V), and sample 38 reads 77.2 ppm/C at code 3 (commit 9740623). `tempco_post.py` also fails a sample whose sweep has a point off its curve. A second difference between neighbouring points above 1.5e-3 of the mean (0.75 mV on VREF) prints 1e6 ppm/C, best code -1 and running = 0 for the whole sample, and the `model` bench stops on the same test. Over 40 samples the largest honest second difference was 1.8e-4 at tt and 3.6e-4 at fast_hot, and every sample at both corners passes, with the nominal TCs unchanged (78.1 ppm/C at code 3 at tt, 100.0 ppm/C at code 4 at fast_hot).
+
+## EN edge that stopped the transient at ff and -20 C
+
+`make crossings` on commit 1af84ce stopped two runs with "timestep too small, trouble with node en", and both stopped the same way on commit f0f3d0c. `en_level` at ff with wcs passives, 1.32 V and -20 C stopped at 250.06 us, while EN rose from 0.50 to 0.55 VDD. `power_up` at ff with wcs passives, 1.0 V and -20 C stopped at 100.05 us, while EN fell through 0.78 V, before the Schmitt input trips. The failure follows the exact step history rather than the circuit. The same `power_up` run completed with time steps of 70 to 150 ns instead of 100 ns and with its falling EN edge 150 to 400 ns long instead of 200 ns (17 variants), and `en_level` completed with steps of 40 to 60 ns instead of 50 ns (4 variants).
+
+Both benches now take the truncation error as estimated (trtol=1 instead of 7), so that steps across an EN edge are shorter. Both crossing runs then complete (see `doc/crossings.md`). At tt, slow_cold and fast_hot every figure of both benches stayed within 3 ns of injector run and 0.2 uV of VREF, and the CPU time grew by 7 to 29 % (commit 1328177). Because the failure depends on the step history, a change of the enable or start-up circuit needs both benches run again at all twelve crossings.
