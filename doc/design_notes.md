@@ -184,3 +184,15 @@ The 62.7 nA at fast_hot is above the 50 nA we aim at. An operating point with EN
 - the decision inverter PMOS (2.9 nA each) and the PMOS that holds each injector off (2.2 nA each)
 
 None of these is in the trim block, so reaching 50 nA needs changes in the start-up, enable or core blocks.
+
+## Unsettled first point of a tempco sweep
+
+`tempco` with 40 samples at tt (commit f0f3d0c) read 671.7 ppm/C at code 4 of sample 38. The first point of that sweep, at 100 C, lay at 0.4600 V against 0.4977 V at 95 C. A copy of the same deck at fs, 1.32 V and 100 C put the first point of code 0 of sample 20 21 mV below its curve (570 ppm/C). At both points gmin and source stepping had failed, and ngspice had taken the state after its transient fallback, which runs only 10 us by default and stopped before the loops had settled. The next point, reached by continuation, was back on the curve.
+
+The fallback now runs 200 us (`optran` in the deck). Both first points then sit on their curves (0.4971 V and 0.4781 V), and sample 38 reads 77.2 ppm/C at code 3 (commit 9740623). `tempco_post.py` also fails a sample whose sweep has a point off its curve. A second difference between neighbouring points above 1.5e-3 of the mean (0.75 mV on VREF) prints 1e6 ppm/C, best code -1 and running = 0 for the whole sample, and the `model` bench stops on the same test. Over 40 samples the largest honest second difference was 1.8e-4 at tt and 3.6e-4 at fast_hot, and every sample at both corners passes, with the nominal TCs unchanged (78.1 ppm/C at code 3 at tt, 100.0 ppm/C at code 4 at fast_hot).
+
+## EN edge that stopped the transient at ff and -20 C
+
+`make crossings` on commit 1af84ce stopped two runs with "timestep too small, trouble with node en", and both stopped the same way on commit f0f3d0c. `en_level` at ff with wcs passives, 1.32 V and -20 C stopped at 250.06 us, while EN rose from 0.50 to 0.55 VDD. `power_up` at ff with wcs passives, 1.0 V and -20 C stopped at 100.05 us, while EN fell through 0.78 V, before the Schmitt input trips. The failure follows the exact step history rather than the circuit. The same `power_up` run completed with time steps of 70 to 150 ns instead of 100 ns and with its falling EN edge 150 to 400 ns long instead of 200 ns (17 variants), and `en_level` completed with steps of 40 to 60 ns instead of 50 ns (4 variants).
+
+Both benches now take the truncation error as estimated (trtol=1 instead of 7), so that steps across an EN edge are shorter. Both crossing runs then complete (see `doc/crossings.md`). At tt, slow_cold and fast_hot every figure of both benches stayed within 3 ns of injector run and 0.2 uV of VREF, and the CPU time grew by 7 to 29 % (commit 1328177). Because the failure depends on the step history, a change of the enable or start-up circuit needs both benches run again at all twelve crossings.
