@@ -18,12 +18,37 @@ xsn1 sn1 EN VSS VSS sg13_lv_nmos w=0.3u l=3u
 xsfn VDD en_in sn1 VSS sg13_lv_nmos w=0.3u l=6u
 xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 
+* SUPPLY DETECTOR
+* Holds en_on low while VDD is below its trip, so that a supply ramp with EN tied high starts
+* the loops as an EN edge does. A PMOS with its gate at VSS pulls supply_ok up against four
+* long NMOS with their gates at the detector supply. The NMOS stack wins at a low supply by its
+* lower threshold, and the PMOS wins above the trip by its eight times larger W/L. Once
+* supply_ok rises, supply_low opens the stack, so the detector draws no current and stays set
+* until EN falls. The detector hangs from its own switch on en_in, and supply_ok is cleared
+* while EN is low.
+xdh detect_top en_in VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xdp supply_ok VSS detect_top VDD sg13_lv_pmos w=0.3u l=10u
+xdn0 supply_ok detect_top dn1 VSS sg13_lv_nmos w=0.15u l=10u
+xdn1 dn1 detect_top dn2 VSS sg13_lv_nmos w=0.15u l=10u
+xdn2 dn2 detect_top dn3 VSS sg13_lv_nmos w=0.15u l=10u
+xdn3 dn3 detect_top dn4 VSS sg13_lv_nmos w=0.15u l=10u
+xdns dn4 supply_low VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+xdclr supply_ok en_in VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+* The inverter runs from VDD, so that supply_low follows the supply from the first tenths of
+* a volt even at -20 C, where the detector switch is still weak.
+xdip supply_low supply_ok VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+xdin supply_low supply_ok VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* About 40 fF to VDD, so that a fast ramp lifts supply_low with the supply before any device
+* can hold it.
+xdcl supply_low VDD cap_cmim w=5u l=5u
+
 * EN BUFFER
-* Two full-swing inverters drive the switches and clamps, so nothing is half on while EN sits
-* inside the Schmitt band. The device of each that is off with EN low is a long stack, and
-* the one that is on then is small.
+* A NOR of the Schmitt output and supply_low, then an inverter, drive the switches and
+* clamps, so nothing is half on while EN sits inside the Schmitt band. The device of each
+* that is off with EN low is a long stack, and the one that is on then is small.
 xb1n en_on en_in VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-xb1pa en_on en_in b1p VDD sg13_lv_pmos w=0.6u l=2u
+xb1l en_on supply_low VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+xb1pa en_on supply_low b1p VDD sg13_lv_pmos w=0.6u l=2u
 xb1pb b1p en_in VDD VDD sg13_lv_pmos w=0.6u l=2u
 xb2na en_off en_on b2s VSS sg13_lv_nmos w=0.3u l=4u
 xb2nb b2s en_on VSS VSS sg13_lv_nmos w=0.3u l=4u
@@ -43,9 +68,11 @@ xccn ctat_cg en_off VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 xccp ctat_mg en_on VDD VDD sg13_lv_pmos w=1u l=0.5u
 
 * ESTIMATED WIRE LOADS
-* The regenerative nodes of the Schmitt input need their wiring capacitance, because
-* without it the flip on an EN edge stalled the transient with a timestep error.
+* The regenerative nodes of the Schmitt input and of the supply detector need their wiring
+* capacitance, because without it a flip stalled the transient with a timestep error.
 cw_en_in en_in VSS 5f
 cw_sp1 sp1 VSS 2f
 cw_sn1 sn1 VSS 2f
+cw_supply_ok supply_ok VSS 5f
+cw_detect_top detect_top VSS 2f
 .ends enable

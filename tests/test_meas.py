@@ -508,3 +508,65 @@ def test_en_level_post_fails_on_bad_file(tmp_path, damage):
     done, figures = run_script("en_level_post.py", tmp_path)
     assert done.returncode == 1
     assert figures == {}
+
+
+RAMPS = {"1u": 1e-6, "20u": 20e-6, "60u": 60e-6, "1m": 1e-3}
+
+
+def write_power_on_ramps(folder, delays, tau=2e-6, skip=None, level=0.5, ripple=0.0):
+    """One record per ramp: VDD ramps to 1.2 V, VREF starts the given delay after VDD reaches 95 %."""
+    for name, ramp in RAMPS.items():
+        if name == skip:
+            continue
+        time = np.arange(0, ramp + 150e-6, 0.1e-6)
+        vdd = np.clip(time / ramp, 0, 1) * 1.2
+        start = 0.95 * ramp + delays[name]
+        vref = level * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+        vref = vref * (1 + ripple * np.sin(2 * np.pi * time / 5e-6))
+        write_wrdata(folder / f"power_on_ramp_{name}.dat", {"time": time, "vdd": vdd, "vref": vref})
+
+
+@pytest.mark.parametrize("slowest", ["20u", "1m"])
+def test_power_on_ramps_post_takes_slowest_ramp(tmp_path, slowest):
+    delays = {"1u": 3e-6, "20u": 5e-6, "60u": 1e-6, "1m": 0.0}
+    delays[slowest] = 20e-6
+    write_power_on_ramps(tmp_path, delays)
+    done, figures = run_script("power_on_ramps_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    rc = 2e-6 * np.log(100)
+    for name, delay in delays.items():
+        assert figures[f"settle_ramp_{name}_us"] == pytest.approx((delay + rc) * 1e6, abs=0.02)
+    assert figures["settle_us"] == figures[f"settle_ramp_{slowest}_us"]
+    assert figures["settle_us"] == pytest.approx((20e-6 + rc) * 1e6, abs=0.02)
+
+
+@pytest.mark.parametrize("level, ripple", [(0.0, 0.0), (0.5, 0.05)])
+def test_power_on_ramps_post_never_settling(tmp_path, level, ripple):
+    delays = dict.fromkeys(RAMPS, 1e-6)
+    write_power_on_ramps(tmp_path, delays)
+    time = np.arange(0, 210e-6, 0.1e-6)
+    vdd = np.clip(time / 60e-6, 0, 1) * 1.2
+    vref = level * (1 + ripple * np.sin(2 * np.pi * time / 5e-6))
+    write_wrdata(tmp_path / "power_on_ramp_60u.dat", {"time": time, "vdd": vdd, "vref": vref})
+    done, figures = run_script("power_on_ramps_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["settle_ramp_60u_us"] == 1000
+    assert figures["settle_us"] == 1000
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_column", "no_supply_edge"])
+def test_power_on_ramps_post_fails_on_bad_record(tmp_path, damage):
+    write_power_on_ramps(tmp_path, dict.fromkeys(RAMPS, 1e-6), skip="20u" if damage == "missing" else None)
+    record = tmp_path / "power_on_ramp_20u.dat"
+    if damage == "garbled":
+        record.write_text(" time vdd vref\n 0 0 0\n 1e-6 0.1\n")
+    elif damage == "no_column":
+        time = np.arange(0, 170e-6, 0.1e-6)
+        write_wrdata(record, {"time": time, "vdd": np.clip(time / 20e-6, 0, 1) * 1.2, "out": 0.5 + 0 * time})
+    elif damage == "no_supply_edge":
+        time = np.arange(0, 170e-6, 0.1e-6)
+        write_wrdata(record, {"time": time, "vdd": 0.5 + 0 * time, "vref": 0.5 + 0 * time})
+    done, figures = run_script("power_on_ramps_post.py", tmp_path)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert figures == {}
