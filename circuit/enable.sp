@@ -35,9 +35,11 @@ xdn3 dn3 detect_top dn4 VSS sg13_lv_nmos w=0.15u l=10u
 xdns dn4 supply_low VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 xdclr supply_ok en_in VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 * The inverter runs from VDD, so that supply_low follows the supply from the first tenths of
-* a volt even at -20 C, where the detector switch is still weak.
+* a volt even at -20 C, where the detector switch is still weak. Its NMOS is off with EN low
+* and is a stack of two long devices, since a single 0.3u/0.5u device leaked 9 nA there.
 xdip supply_low supply_ok VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-xdin supply_low supply_ok VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+xdina supply_low supply_ok dis VSS sg13_lv_nmos w=0.3u l=4u
+xdinb dis supply_ok VSS VSS sg13_lv_nmos w=0.3u l=4u
 * About 40 fF to VDD, so that a fast ramp lifts supply_low with the supply before any device
 * can hold it.
 xdcl supply_low VDD cap_cmim w=5u l=5u
