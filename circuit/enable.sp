@@ -27,19 +27,26 @@ xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 * until EN falls. The detector hangs from its own switch on en_in, and supply_ok is cleared
 * while EN is low.
 xdh detect_top en_in VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xdp supply_ok VSS detect_top VDD sg13_lv_pmos w=0.3u l=10u
-xdn0 supply_ok detect_top dn1 VSS sg13_lv_nmos w=0.15u l=10u
-xdn1 dn1 detect_top dn2 VSS sg13_lv_nmos w=0.15u l=10u
-xdn2 dn2 detect_top dn3 VSS sg13_lv_nmos w=0.15u l=10u
-xdn3 dn3 detect_top dn4 VSS sg13_lv_nmos w=0.15u l=10u
+xdp supply_ok VSS detect_top VDD sg13_lv_pmos w=0.6u l=10u
+xdn0 supply_ok detect_top dn1 VSS sg13_lv_nmos w=0.3u l=10u
+xdn1 dn1 detect_top dn2 VSS sg13_lv_nmos w=0.3u l=10u
+xdn2 dn2 detect_top dn3 VSS sg13_lv_nmos w=0.3u l=10u
+xdn3 dn3 detect_top dn4 VSS sg13_lv_nmos w=0.3u l=10u
+* Short, because its gate sits at VDD with EN low.
 xdns dn4 supply_low VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 xdclr supply_ok en_in VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+
+* SUPPLY DETECTOR OUTPUT
 * The inverter runs from VDD, so that supply_low follows the supply from the first tenths of
-* a volt even at -20 C, where the detector switch is still weak. Its NMOS is off with EN low
-* and is a stack of two long devices, since a single 0.3u/0.5u device leaked 9 nA there.
-xdip supply_low supply_ok VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-xdina supply_low supply_ok dis VSS sg13_lv_nmos w=0.3u l=4u
-xdinb dis supply_ok VSS VSS sg13_lv_nmos w=0.3u l=4u
+* a volt, where the detector switch is still weak. Its NMOS is a stack of four long devices,
+* eight times weaker than the PMOS, because a stronger one let the detector come up set at
+* 100 C on a slow ramp. The PMOS is weaker than the detector PMOS, so that gmin stepping in an
+* operating point raises supply_ok before supply_low and never holds the loops off.
+xdip supply_low supply_ok VDD VDD sg13_lv_pmos w=0.3u l=10u
+xdina supply_low supply_ok di1 VSS sg13_lv_nmos w=0.15u l=10u
+xdinb di1 supply_ok di2 VSS sg13_lv_nmos w=0.15u l=10u
+xdinc di2 supply_ok di3 VSS sg13_lv_nmos w=0.15u l=10u
+xdind di3 supply_ok VSS VSS sg13_lv_nmos w=0.15u l=10u
 * About 40 fF to VDD, so that a fast ramp lifts supply_low with the supply before any device
 * can hold it.
 xdcl supply_low VDD cap_cmim w=5u l=5u
