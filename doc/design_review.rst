@@ -187,7 +187,7 @@ The grounded compensation capacitor of R13 changes both loops, so it was reviewe
    * - D5
      - The injector lets go at a few nanoamperes, and the OTA must then charge three times the old capacitance from a tail current that grows with the loop. Found in our own runs after the reading: with EN tied high, VREF settled 80.6 us after the supply ramp at ss, 1.0 V and 100 C, against 14.9 us before the change. ``power_down`` checked for a running circuit at 50 to 60 us and failed there.
      - major
-     - None in the circuit yet. Wake-up from EN is not slowed (at most 22.3 us over -20 to 100 C at the three corners), because the full supply sets a larger injector threshold. ``power_down`` now checks at 140 to 150 us, and the new ``power_on`` bench records the time for the datasheet.
-     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1. At fs, 1.0 V and 100 C the ramp start had not settled 70 us after the ramp in ``make crossings`` on commit 1af84ce, which row crossing_ramp_start of ``signoff/havenref_crossings.toml`` now holds as a listed miss, with one recorded attempt.
+     - A supply detector in the enable block holds en_on low until VDD has passed 0.34 to 0.74 V over the corners, so a ramp with EN tied high starts the loops as an EN edge does. The detector adds 0.2 to 0.35 us to the wake-up from EN at the three corners. ``power_down`` checks at 140 to 150 us, and the ``power_on_ramps`` bench holds ramps of 1 us to 1 ms.
+     - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1. At fs, 1.0 V and 100 C the ramp start had not settled 70 us after the ramp in ``make crossings`` on commit 1af84ce, which row crossing_ramp_start of ``signoff/havenref_crossings.toml`` holds. With the supply detector that row reads 1, and rows power_on_ramp_settle and crossing_power_on read 14.0, 20.8 and 9.1 us at tt, slow_cold and fast_hot and 17.4 us at fs, 1.0 V and 100 C (``signoff sim`` on commit 03d1f0b).
 
 Cases that the reading worked through without a fault: the passive corners of Rz and the capacitor (their product moves the zero and the crossing together), the discharge of the capacitor with EN low (under 0.5 us through Rz), the charge it needs on the EN edge (1.3 to 1.45 times the Miller capacitor's), the rejection at 1 kHz at the weakest crossing (about 44 dB), power-down current, and the noise of Rz referred to the OTA input (about 12 nV/rtHz at 10 kHz).

@@ -2,13 +2,14 @@
 
 havenref is a power-gated voltage and current reference macro for a SerDes bias tree, in IHP SG13G2. It gives a trimmed VREF near 0.5 V and IREF near 1 uA into a load held at 0.6 V, and it removes all bias when EN is low.
 
-The core is built from self-cascode composite transistors (SCCT). A stack of two NMOS SCCTs in weak inversion makes the PTAT voltage, and a PMOS SCCT in an n-well of its own makes the CTAT voltage. Each NMOS SCCT gate is driven from its upper drain by a source follower, so the upper devices stay saturated at every corner. Each voltage is forced across an rppd resistor by its own loop: a PMOS-input five-transistor OTA drives an NMOS common-source stage, which sinks the current of a diode-connected PMOS master that every leg mirrors. The PTAT and CTAT legs sum into an rppd output resistor, so the resistor TC cancels in VREF. Three trim bits switch extra PTAT legs into VREF and IREF. Every leg is built from one 2u/8u PMOS unit, with series strings of units for the fractions. Each loop has a start-up injector that fires while a copy of its master current is below a biased sink, with two to one hysteresis, and EN enters through a Schmitt trigger. EN low opens both loops and clamps their gates.
+The core is built from self-cascode composite transistors (SCCT). A stack of two NMOS SCCTs in weak inversion makes the PTAT voltage, and a PMOS SCCT in an n-well of its own makes the CTAT voltage. Each NMOS SCCT gate is driven from its upper drain by a source follower, so the upper devices stay saturated at every corner. Each voltage is forced across an rppd resistor by its own loop: a PMOS-input five-transistor OTA drives an NMOS common-source stage, which sinks the current of a diode-connected PMOS master that every leg mirrors. The PTAT and CTAT legs sum into an rppd output resistor, so the resistor TC cancels in VREF. Three trim bits switch extra PTAT legs into VREF and IREF. Every leg is built from one 2u/8u PMOS unit, with series strings of units for the fractions. Each loop has a start-up injector that fires while a copy of its master current is below a biased sink, with two to one hysteresis, and EN enters through a Schmitt trigger. A supply detector holds the internal enable low until VDD has passed about 0.35 to 0.75 V, so that a supply ramp with EN tied high starts the loops as an EN edge does. EN low opens both loops and clamps their gates.
 
 ## Block diagram
 
 ```
- EN --> Schmitt --> enable --+-- loop switches (o1 to cg), cg clamps to VSS, mg clamps to VDD
-                             +-- en_on, en_off --> startup: sense copy against sink, one injector per loop
+ EN --> Schmitt -----+
+                     NOR --> enable --+-- loop switches (o1 to cg), cg clamps to VSS, mg clamps to VDD
+ supply detector ----+                +-- en_on, en_off --> startup: sense copy against sink, one injector per loop
  TRIM0..2 --> trim ------------> switched PTAT strings into VREF and IREF
 
  PTAT LOOP                                    CTAT LOOP
@@ -30,7 +31,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 | res_bank | `circuit/res_bank.sp` | R1, R2 and R3 as chains of identical rppd units (typed out by `circuit/res_bank.py`) |
 | trim | `circuit/trim.sp` | inverters and source switches of the three trim bits |
 | startup | `circuit/startup.sp` | shared sink bias, and a sense copy, two sinks, a decision and an injector per loop |
-| enable | `circuit/enable.sp` | EN Schmitt input, buffers, loop switches and clamps |
+| enable | `circuit/enable.sp` | EN Schmitt input, supply detector, buffers, loop switches and clamps |
 | havenref | `circuit/havenref.sp` | top level: instances and estimated wire loads |
 
 ## Pins
@@ -71,6 +72,8 @@ The figures below were printed by the sign-off step of the CI run `.ci/run` on a
 | VREF shift with EN at 0.7 VDD (mV) | at most 1 (own row) | 0.0016 | 0.0718 | 0.0024 |
 | Longest injector run with EN between the rails (us) | at most 5 (own row) | 2.26 | 4.86 | 1.40 |
 
+The supply detector of commit 03d1f0b came after that run. `signoff sim` on that commit reads the new own row power_on_ramp_settle (from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms with EN tied high, at most 50 us) at 14.0, 20.8 and 9.1 us at tt, slow_cold and fast_hot. It moved the wake-up to 13.5, 21.1 and 8.8 us, the supply current at tt to 7.47 uA, the power-down current at fast_hot to 68.3 nA and the VREF shift with EN at 0.7 VDD at slow_cold to 0.082 mV. Row startup, both phase margins and PSR at slow_cold, the VREF TC at fast_hot and the longest injector run with EN between the rails read as in the table, and 8 spread samples at slow_cold and at fast_hot all started. The other rows were not run on that commit.
+
 Stretch goals at tt, which gate nothing: the VREF TC of 78.1 ppm/C misses the 60 ppm/C goal, because the curvature of V_CTAT sets a floor near 70 ppm/C, and the IREF TC of 184.4 ppm/C meets the 300 ppm/C goal.
 
 The longest injector run with EN between the rails rose from 3.55 to 4.86 us at slow_cold with the grounded compensation capacitor, close to its own limit of 5 us. signoff also noted that one operating point of `tempco` (a starting point of one code's sweep, for sample 13 at fast_hot and sample 38 at tt) and the initial point of `en_level` at slow_cold converged only by ngspice's transient fallback. Those runs met their rows, and the model agrees with the nominal `tempco` sweeps within 0.26 mV.
@@ -83,7 +86,7 @@ In the CI run the model picked the same best code as the transistors at the thre
 
 ### Crossings
 
-`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit eb7a472). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found a new miss: with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. Row crossing_ramp_start of `signoff/havenref_crossings.toml` holds that case and is on the pending list, with one recorded attempt. Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
+`make crossings` runs the benches once at twelve crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. The start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V) are held in CI by `signoff/havenref_crossings.toml`, and pass. The resistor crossings miss: VREF reads 0.4426 V at ff with wcs passives, 1.0 V and 100 C and 0.5514 V at ss with bcs passives and -20 C, against 0.45 to 0.55 V, and IREF 0.790 and 1.225 uA against 0.8 to 1.2 uA (CI run of commit eb7a472). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. With the grounded compensation, both loops keep 68 to 78 degrees (PTAT) and 77 to 89 degrees (CTAT) of phase margin at all twelve crossings (`signoff sim` of `stability` on commit 8858d7e), and `make crossings` on commit 1af84ce found VREF rejecting the supply by at least 22.5 dB at every frequency. That run also found that, with EN tied high, the start from a supply ramp at fs, 1.0 V and 100 C had not settled 70 us after the ramp (VREF 0.12 V), while the EN cycle that follows started the loops. A supply detector in the enable block now holds the loops off until VDD has passed its trip, so every ramp starts as an EN edge does. Row crossing_ramp_start of `signoff/havenref_crossings.toml` reads 1 there, and row crossing_power_on holds the worst of four ramps to 50 us (17.4 us, `signoff sim` of `power_up` and `power_on_ramps` on commit 03d1f0b). Two runs of that record stopped on an EN edge with a timestep error and printed nothing, and they are listed too (see `doc/crossings.md`).
 
 ### Layout
 
@@ -91,7 +94,7 @@ The SCCT core is drawn by `layout/scct_core.py` on the kit's PCells: the PMOS mi
 
 ![SCCT core layout](doc/scct_core_layout.png)
 
-Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach, the start from a supply ramp with EN tied high at fs, 1.0 V and 100 C, and the two crossing runs that stopped on a timestep error. Every part of the specification is built.
+Everything not met is listed in `signoff/pending`, which `make test` prints. Today that is the two resistor-crossing rows, which three recorded attempts show out of reach, and the two crossing runs that stopped on a timestep error. Every part of the specification is built.
 
 ## Planted faults
 
@@ -118,7 +121,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | `.ci/run` | installs what the tests need, then runs `make test` |
 
 The project needs:
-- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, whose two resistor-crossing rows and ramp-start row are on `signoff/pending`.
+- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The verdict today is SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, whose two resistor-crossing rows are on `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
 - Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.

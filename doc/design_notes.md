@@ -168,3 +168,30 @@ The first `model` sweeps of scct_core stepped the PTAT master from 0.15 to 1.2 u
 ## Model spread widened by chance correlations
 
 The first model drew each mismatch sample as a normal combination of the 24 block samples over all terms at once, so it kept every correlation that those samples showed. Between terms that share no device, such as the two OTA errors or the PTAT OTA error and the CTAT legs, those correlations reached 0.3 to 0.4 by chance, and they raised the model's 3-sigma spread to 3.4 to 4.1 % against 2.6 to 3.1 % from the transistors' 40 samples. Each term's own sigma agreed with the transistors (the PTAT loop error 2.2 mV in the model against 2.25 mV read from the whole circuit at tt). The model now draws groups of terms that share devices independently: the PTAT master with both SCCT feeds and every PTAT leg, the CTAT master with its legs, each OTA, and the resistor bank. The OTA deck of a block sample also draws from a seed of its own, because with the core deck's seed its first devices took the same numbers as the core's first devices.
+
+## Start from a supply ramp with EN tied high at fs and 100 C
+
+With EN tied high, `power_up` at fs, 1.0 V and 100 C (corner fs_hot_1v0 of the crossings) still read VREF 0.12 V 70 us after a 20 us ramp. A first run of `power_on_ramps` there, on the circuit of commit f0f3d0c, found the 20 us ramp not settled within its record and the 60 us ramp settled only after 105.7 us. Each injector fired once near VDD 0.5 V, peaked near 89 nA and let go, because the sink runs from the low supply. After the ramp the sense copy sat above the single sink while the stage gate crept up, since the OTA charges its 15 pF from a tail current that grows only with the loop. The same circuit starts from an EN edge at the full supply at every corner.
+
+The enable block now holds en_on low with a supply detector until VDD has passed its trip, so that every ramp starts as an EN edge does. To find how high the trip must be, a scratch copy of `power_on_ramps` on the same circuit drove EN with an ideal step to the supply at a set VDD during the ramp. At fs, 1.0 V and 100 C the slowest ramp settled in 108 us with the step at 0.3 V, in 22.3 us at 0.4 V and in 17.5 to 19.2 us from 0.5 to 0.7 V. With ss devices and wcs passives at 1.0 V and 100 C it settled in 26.0 us at 0.4 V. At -20 C the trip must stay well below the 1.0 V supply.
+
+The detector compares a PMOS with its gate at VSS (0.6u/10u) against four 0.3u/10u NMOS in series with their gates at the detector supply. At a low supply the NMOS stack wins by its lower threshold, and above the trip the PMOS wins by its eight times larger W/L. Through an inverter its output enters a NOR with the Schmitt output, in place of the first EN inverter, and it also opens the NMOS stack. The detector therefore latches and draws no current once it has tripped, and it is reset when EN falls. It hangs from its own PMOS switch on the Schmitt output, so it draws nothing with EN low either. The enable block alone on a ramp of 1.32 V in 1 ms (a scratch deck on commit 03d1f0b, not kept in the project) trips at:
+
+| Devices | -20 C | 27 C | 100 C |
+|---|---|---|---|
+| tt | 0.63 V | 0.57 V | 0.45 V |
+| ss | 0.68 V | | 0.52 V |
+| ff | 0.55 V | | 0.38 V |
+| fs | 0.74 V | | 0.54 V |
+| sf | 0.48 V | | 0.34 V |
+
+The trip follows the difference of the PMOS and NMOS thresholds, so it is highest with fs devices at -20 C and lowest with sf devices at 100 C. On a 20 us ramp it comes 0.07 to 0.12 V later, and on a 1 us ramp en_on rises only after the ramp. Note that a dip of the supply while EN stays high is not caught, since the detector stays set until EN falls.
+
+On commit 03d1f0b, `power_on_ramps` reads 14.0, 20.8 and 9.1 us at tt, slow_cold and fast_hot and 17.4 us at fs_hot_1v0, and row crossing_ramp_start reads 1. Wake-up from EN rose by 0.2 to 0.35 us (13.5, 21.1 and 8.8 us, against 13.3, 20.8 and 8.5 us in the CI run of commit eb7a472), and the supply current at tt reads 7.470 uA against 7.46 uA there. With EN low the detector adds 3.2 nA at ff, 1.32 V and 100 C (`power_down` at fast_hot, 68.3 nA against 65.1 nA on commit f0f3d0c).
+
+On the way:
+- Detectors whose hold-off node had to be high, or whose stack switch was driven from en_off, came up set in the first 0.2 to 0.3 V of a slow ramp at -20 C or at 100 C. The PMOS-driven nodes lag the supply there while NMOS leakage holds them low. The node that must be high before the trip is now supply_low, driven by an inverter from VDD and lifted by a 40 fF MIM capacitor on fast ramps, and the stack switch is driven by supply_low itself.
+- With a strong inverter PMOS (0.6u/0.5u), `stability` at slow_cold found no operating point by gmin or source stepping, and the transient fallback left VREF at 0.4545 V, so the PTAT margin read -243.9 degrees. Under gmin stepping the detector held en_on low until late, and the loops could no longer reach their running state. The inverter PMOS (0.3u/10u) is now weaker than the detector PMOS, so supply_ok rises first, and the operating point converges by dynamic gmin stepping as before (76.1 degrees). Its NMOS had to become a stack of four 0.15u/10u devices to keep supply_low high on a slow ramp at 100 C, and their gates sit at VDD once the detector has tripped. Their gate current raises the supply current at fast_hot by about 60 nA (`power_up`, 8.043 uA on commit 03d1f0b against 7.985 uA on commit 855e9f2, whose inverter NMOS was one short device).
+- A detector without the latch keeps its NMOS stack conducting, and a scratch run found about 110 nA in a 24-device stack at tt and 1.2 V.
+- The inverter NMOS leaked 9 nA with EN low at ff and 100 C as a single 0.3u/0.5u device.
+- The trip stopped the transient of `power_on_ramps` with timestep too small at the EN node, once on the 20 us ramp at fs, 1.0 V and 100 C and once on the 1 ms ramp at ff, 1.32 V and -10 C. Both complete with trtol=1, which the bench now sets.
