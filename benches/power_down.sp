@@ -3,9 +3,8 @@ havenref current with EN low at every trim code
 .option method=gear reltol=1e-4
 
 * START AT CODE 4, EN LOW AT 150 US, THEN CODES 5, 6, 7, 0, 1, 2, 3 EVERY 10 US FROM 300 US
-* A start from the supply ramp with EN high takes up to about 80 us at ss, 1.0 V and 100 C,
-* because the injector lets go at a few nanoamperes there and the OTA then charges its
-* compensation capacitor from a tail current that grows with the loop.
+* The circuit is checked as running just before EN falls, well after the slowest start from
+* a supply ramp with EN high.
 * After EN falls the supply current decays with a time constant of about 16 us at ss, 1.0 V
 * and 100 C, so code 4 is held for 150 us. After a code change the switch nodes of open bits
 * settle within a few microseconds. The post script averages the last 4 us of each code's run
