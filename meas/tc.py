@@ -8,16 +8,21 @@ import numpy as np
 BEND_LIMIT = 1.5e-3  # of the mean value
 
 
-def box_tc_ppm(temp, value):
+def checked(temp, value, use):
+    """temp and value as arrays of one row each, of equal length, with three points or more and no nan."""
     temp = np.asarray(temp, dtype=float)
     value = np.asarray(value, dtype=float)
     if temp.shape != value.shape or temp.ndim != 1:
         raise ValueError("temperature and value differ in length")
     if len(temp) < 3:
-        raise ValueError(f"{len(temp)} points are too few for a box TC")
+        raise ValueError(f"{len(temp)} points are too few for {use}")
     if np.isnan(temp).any() or np.isnan(value).any():
         raise ValueError("nan among the points")
+    return temp, value
 
+
+def box_tc_ppm(temp, value):
+    temp, value = checked(temp, value, "a box TC")
     span = temp.max() - temp.min()
     mean = value.mean()
     if span == 0:
@@ -49,14 +54,7 @@ def inside(value, low, high):
 
 def bend(temp, value):
     """Largest second difference of an evenly stepped sweep, as a fraction of its mean value."""
-    temp = np.asarray(temp, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if temp.shape != value.shape or temp.ndim != 1:
-        raise ValueError("temperature and value differ in length")
-    if len(temp) < 3:
-        raise ValueError(f"{len(temp)} points are too few for a second difference")
-    if np.isnan(temp).any() or np.isnan(value).any():
-        raise ValueError("nan among the points")
+    temp, value = checked(temp, value, "a second difference")
     step = np.diff(temp)
     if step[0] == 0 or not np.allclose(step, step[0], rtol=1e-6, atol=0):
         raise ValueError("the temperature is not evenly stepped")
