@@ -9,7 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import settle, wrdata
 
-RAMPS = ("1u", "20u", "60u", "1m")
+# record file prefix, cases, figure prefix
+RECORDS = {
+    "ramps": ("power_on_ramp", ("1u", "20u", "60u", "1m"), "settle_ramp"),
+    "dips": ("supply_dip", ("0v_1u", "0v_10u", "0v2_10u"), "settle_dip"),
+}
 FAILED_US = 1000  # stands for no start-up; far above the 50 us limit
 TAIL = 5e-6  # s at the end of each record that give the final values
 SUPPLY_LEVEL = 0.95  # share of the final supply that starts the clock
@@ -17,7 +21,8 @@ SUPPLY_LEVEL = 0.95  # share of the final supply that starts the clock
 
 def settle_us(time, vdd, vref):
     tail = time >= time[-1] - TAIL
-    start = settle.crossing_time(time, vdd, SUPPLY_LEVEL * float(np.mean(vdd[tail])), rising=True)
+    # The clock starts when the supply last rises through its level, after a dip as after a ramp.
+    start = settle.crossing_time(time, vdd, SUPPLY_LEVEL * float(np.mean(vdd[tail])), rising=True, last=True)
     final = float(np.mean(vref[tail]))
     if not 0.3 < final < 0.7:
         return FAILED_US
@@ -28,22 +33,26 @@ def settle_us(time, vdd, vref):
         return FAILED_US
 
 
-def main():
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] not in RECORDS):
+        print(f"usage: power_on_ramps_post.py [{' | '.join(RECORDS)}]", file=sys.stderr)
+        return 2
+    prefix, cases, figure = RECORDS[argv[1] if len(argv) == 2 else "ramps"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = {}
     try:
-        for ramp in RAMPS:
-            data = wrdata.read(folder / f"power_on_ramp_{ramp}.dat", need=("vdd", "vref"))
-            figures[ramp] = settle_us(next(iter(data.values())), data["vdd"], data["vref"])
+        for case in cases:
+            data = wrdata.read(folder / f"{prefix}_{case}.dat", need=("vdd", "vref"))
+            figures[case] = settle_us(next(iter(data.values())), data["vdd"], data["vref"])
     except ValueError as error:
         print(f"power_on_ramps_post: {error}", file=sys.stderr)
         return 1
 
     print(f"settle_us = {max(figures.values()):.6g}")
-    for ramp, value in figures.items():
-        print(f"settle_ramp_{ramp}_us = {value:.6g}")
+    for case, value in figures.items():
+        print(f"{figure}_{case}_us = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -3,7 +3,7 @@ import numpy as np
 from .sweep import checked
 
 
-def crossing_time(t, v, level, rising=True):
+def crossing_time(t, v, level, rising=True, last=False):
     t, v = checked(t, v, "time", "signal")
     if rising:
         hits = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
@@ -12,7 +12,7 @@ def crossing_time(t, v, level, rising=True):
     if len(hits) == 0:
         edge = "rises" if rising else "falls"
         raise ValueError(f"the signal never {edge} through {level:g}")
-    k = hits[0]
+    k = hits[-1] if last else hits[0]
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 

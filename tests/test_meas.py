@@ -808,6 +808,61 @@ def test_power_on_ramps_post_never_settling(tmp_path, level, ripple):
     assert figures["settle_us"] == 1000
 
 
+DIPS = {"0v_1u": (0.0, 1e-6), "0v_10u": (0.0, 10e-6), "0v2_10u": (0.2, 10e-6)}
+
+
+def write_supply_dips(folder, delays, tau=2e-6, skip=None):
+    """One record per dip: VDD up at 20 us, down at 150 us, back up over 20 us, and VREF restarting
+    the given delay after VDD is back at 95 %. VREF also settles after the first ramp, which must
+    not start the clock."""
+    for name, (level, hold) in DIPS.items():
+        if name == skip:
+            continue
+        time = np.arange(0, 400e-6, 0.1e-6)
+        vdd = np.interp(time, [0, 20e-6, 150e-6, 151e-6, 151e-6 + hold, 171e-6 + hold],
+                        [0, 1.2, 1.2, level, level, 1.2])
+        back = 151e-6 + hold + (0.95 * 1.2 - level) / (1.2 - level) * 20e-6
+        vref = np.where(time < 150e-6, 0.5 * (1 - np.exp(-np.clip(time - 25e-6, 0, None) / tau)), 0.0)
+        vref = vref + np.where(time >= back + delays[name],
+                               0.5 * (1 - np.exp(-np.clip(time - back - delays[name], 0, None) / tau)), 0.0)
+        write_wrdata(folder / f"supply_dip_{name}.dat", {"time": time, "vdd": vdd, "vref": vref})
+
+
+@pytest.mark.parametrize("slowest", ["0v_1u", "0v2_10u"])
+def test_supply_dips_start_the_clock_at_the_last_supply_edge(tmp_path, slowest):
+    delays = {"0v_1u": 2e-6, "0v_10u": 4e-6, "0v2_10u": 1e-6}
+    delays[slowest] = 15e-6
+    write_supply_dips(tmp_path, delays)
+    done, figures = run_script("power_on_ramps_post.py", tmp_path, "dips")
+    assert done.returncode == 0, done.stderr
+    rc = 2e-6 * np.log(100)
+    for name, delay in delays.items():
+        assert figures[f"settle_dip_{name}_us"] == pytest.approx((delay + rc) * 1e6, abs=0.05)
+    assert figures["settle_us"] == pytest.approx((15e-6 + rc) * 1e6, abs=0.05)
+    assert set(figures) == {"settle_us", *(f"settle_dip_{name}_us" for name in DIPS)}
+
+
+def test_supply_dips_fail_on_a_missing_record(tmp_path):
+    write_supply_dips(tmp_path, dict.fromkeys(DIPS, 1e-6), skip="0v_10u")
+    done, figures = run_script("power_on_ramps_post.py", tmp_path, "dips")
+    assert done.returncode == 1
+    assert figures == {}
+
+
+def test_post_rejects_an_unknown_record_set(tmp_path):
+    write_supply_dips(tmp_path, dict.fromkeys(DIPS, 1e-6))
+    done, figures = run_script("power_on_ramps_post.py", tmp_path, "steps")
+    assert done.returncode == 2
+    assert figures == {}
+
+
+def test_crossing_time_first_and_last():
+    time = np.linspace(0, 4, 401)
+    signal = np.where(time < 2, time, time - 2)
+    assert settle.crossing_time(time, signal, 0.5) == pytest.approx(0.5, abs=1e-9)
+    assert settle.crossing_time(time, signal, 0.5, last=True) == pytest.approx(2.5, abs=1e-9)
+
+
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no_column", "no_supply_edge"])
 def test_power_on_ramps_post_fails_on_bad_record(tmp_path, damage):
     write_power_on_ramps(tmp_path, dict.fromkeys(RAMPS, 1e-6), skip="20u" if damage == "missing" else None)
