@@ -23,9 +23,10 @@ xsfp VSS en_in sp1 VDD sg13_lv_pmos w=0.3u l=2u
 * the loops as an EN edge does. A PMOS with its gate at VSS pulls supply_ok up against four
 * long NMOS with their gates at the detector supply. The NMOS stack wins at a low supply by its
 * lower threshold, and the PMOS wins above the trip by its eight times larger W/L. Once
-* supply_ok rises, supply_low opens the stack, so the detector draws no current and stays set
-* until EN falls. The detector hangs from its own switch on en_in, and supply_ok is cleared
-* while EN is low.
+* supply_ok rises, supply_low opens the stack, so the detector carries only leakage (the
+* supply current rises by about 60 nA at fast_hot) and stays set until EN falls. A short dip
+* of the supply does not clear it. The detector hangs from its own switch on en_in, and
+* supply_ok is cleared while EN is low.
 xdh detect_top en_in VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xdp supply_ok VSS detect_top VDD sg13_lv_pmos w=0.6u l=10u
 xdn0 supply_ok detect_top dn1 VSS sg13_lv_nmos w=0.3u l=10u
