@@ -191,3 +191,85 @@ The grounded compensation capacitor of R13 changes both loops, so it was reviewe
      - ``power_on`` at -20 and 100 C on commit 8858d7e: 16.4 and 38.6 us at tt, 23.0 and 80.6 us at slow_cold, 14.1 and 27.2 us at fast_hot. Row startup (VREF checked 70 us after a 20 us ramp) reads 1 at -20 and 100 C at the three corners, and power_down_current 16.8, 4.0 and 65.1 nA, in the CI run of commit e0905a1. At fs, 1.0 V and 100 C the ramp start had not settled 70 us after the ramp in ``make crossings`` on commit 1af84ce, which row crossing_ramp_start of ``signoff/havenref_crossings.toml`` holds. With the supply detector that row reads 1, and rows power_on_ramp_settle and crossing_power_on read 14.0, 20.8 and 9.1 us at tt, slow_cold and fast_hot and 17.4 us at fs, 1.0 V and 100 C (``signoff sim`` on commit 03d1f0b).
 
 Cases that the reading worked through without a fault: the passive corners of Rz and the capacitor (their product moves the zero and the crossing together), the discharge of the capacitor with EN low (under 0.5 us through Rz), the charge it needs on the EN edge (1.3 to 1.45 times the Miller capacitor's), the rejection at 1 kHz at the weakest crossing (about 44 dB), power-down current, and the noise of Rz referred to the OTA input (about 12 nV/rtHz at 10 kHz).
+
+Review of the built specification
+----------------------------------
+
+The built specification was read as its users would run it, with runs of its own at the corners, under mismatch and at held-out sequences. The rows below are the findings that the circuit, the benches or the documents now answer. R20 to R22 (the matching of the drawn core) and R26 to R29 (the datasheet's limits, the production trim and the model's statistics) are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - ``power_down`` counted the VDD current alone, at code 4. With EN low and all three TRIM pins high the macro drew 61.2 nA from VDD and 46.3 nA through the pins at fast_hot (gate current of the trim inverters' 0.3u/4u input stacks), 107.5 nA against the 100 nA of row power_down_current.
+     - major
+     - ``power_down`` drives every pin from its own source through 10 kOhm, steps through the eight codes with EN low, and prints the sum of the magnitudes of every source's current (VDD, EN, TRIM0 to TRIM2 and the IREF load) at every code, the largest as ``idd_na``, and each pin's current at the worst code. Each trim inverter is a stack of two 0.15u/0.13u NMOS under one 0.15u/0.5u PMOS, so a TRIM pin draws at most 0.025 nA at 100 C at either level with EN high or low.
+     - Row power_down_current at every corner, CIRUN_R18.
+   * - R19
+     - With EN tied to the supply, a 20 to 60 us supply ramp at fs, 1.0 V and 100 C brought VREF to 0.45 V only 142 us after the ramp, because each injector fired once at a low supply and let go while the loop current was a few nanoamperes.
+     - major
+     - A supply detector in the enable block holds en_on low until VDD passes its trip (0.34 V with sf devices at 100 C up to 0.74 V with fs devices at -20 C, on a 1 ms ramp), latches, and is cleared when EN falls, so every ramp starts as an EN edge does. Reviewed as an architecture change (E1 to E4 below).
+     - Own row power_on_ramp_settle (longest of ramps of 1 us, 20 us, 60 us and 1 ms, from VDD at 95 % to VREF within 1 %) and rows crossing_power_on and crossing_ramp_start at fs, 1.0 V and 100 C, CIRUN_R19.
+   * - R23
+     - Row supply_current read met on a dead circuit: with the injectors wired to the enable net, ``power_up`` printed started = 0 and a supply current of 0.0345 uA.
+     - minor
+     - ``power_up`` prints a supply current of 1e6 uA when the run did not start.
+     - The faults check runs startup_injectors_on_enable against row supply_current as well as row startup, CIRUN_FAULTS.
+   * - R24
+     - The comment of the fault startup_injectors_on_enable said that the supply ramp still starts the loops, while neither the ramp nor the EN cycle does.
+     - minor
+     - The comment says what the fault does.
+     - Read.
+   * - R25
+     - A temperature sweep of ``tempco`` could begin in a wrong state. At tt, sample 38, code 4 started 37 mV low at 100 C and read 671.7 ppm/C, and at fs, 1.32 V, 100 C sample 20, code 0 started 21 mV low. Both operating points came from ngspice's transient fallback, which runs 10 us by default and handed back a state before the loops had settled.
+     - minor
+     - The fallback runs 200 us. The post script fails a sample (TC of 1e6 ppm/C, best code -1) when any code's sweep has a second difference above 1.5e-3 of its mean, against 3.6e-4 for the largest honest bend, and the model bench stops on such a sweep.
+     - Rows vref_tc, vref_tc_trimmed and best_code_range, CIRUN_R25. ``signoff sim`` of ``tempco`` with 40 samples at tt on commit 9740623: sample 38 reads 77.2 ppm/C at code 3, and the largest code-4 TC of any sample is 113.6 ppm/C.
+   * - R30
+     - The design notes and the model bench described a second state of the NMOS SCCT near 0.2 uA and -10 C, where the circuit has one equilibrium.
+     - minor (documents)
+     - Both now describe the wrong first points as an artefact of the nested DC sweep. No opened-loop bench was kept.
+     - Read.
+
+Review of the supply detector change
+------------------------------------
+
+The supply detector of R19 changes the start-up, so it was reviewed as the plan was: a reader who had no part in it got the specification, the plan and the diff of the enable block, the supply-ramp bench and the configuration, worked cases through them, and ran decks of its own on the enable block alone (the start-up block beside it for one case). It had no core or OTA netlist, so its figures for VREF are estimates. The fixes and the runs that cover them are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The detector is cleared only when EN falls, so a dip of the supply with EN high does not re-arm it. At fs and 100 C a dip to 0.2 or 0.3 V for 10 us, or to 0 V for 1 us, left it set, so en_on followed the supply back up as in the ramp start that R19 fixed. The reader estimated from the figures of R19 that VREF could then take about 100 us.
+     - major as read, none in the whole circuit
+     - None in the circuit. On the whole circuit the loops recover from every dip tried well inside 50 us, because a dip leaves their nodes charged. The new ``supply_dip`` bench records it (no row), and the detector's comment says that a short dip does not clear it.
+     - ``signoff sim`` of ``supply_dip`` (to 0 V for 1 and 10 us, to 0.2 V for 10 us, then 20 us back up, EN tied high) on commit 81280c5: from VDD back at 95 % to VREF within 1 %, at most 22.7 us at fs, 1.0 V and 100 C, 3.2, 2.6 and 8.9 us at tt, slow_cold and fast_hot. Scratch runs on the same circuit read 10.5 us with ss devices and wcs passives at 1.0 V and 100 C and 21.8 us with sf devices at 1.0 V and 100 C.
+   * - E2
+     - The trip table given to the reader was taken before the last revision of the detector, which lowered the hot trips by 0.04 to 0.06 V (tt 0.45 V, ff 0.38 V, fs 0.54 V at 100 C on a 1 ms ramp), and sf at 100 C trips at 0.34 V. At 0.3 to 0.4 V an EN step had needed 22 to 108 us at fs, 1.0 V and 100 C, and the supply-ramp bench ran no sf or ff point at 1.0 V and 100 C.
+     - minor
+     - The design notes give the trip table of the last revision. ``make crossings`` runs ``power_on_ramps`` at every crossing, among them ff at 1.0 V and 100 C with both passive corners and sf at 1.32 V and 100 C.
+     - ``make crossings`` on commit e1ad60a (see ``doc/crossings.md``), CIRUN_E2.
+   * - E3
+     - The reader found no CI corner for fs, 1.0 V and 100 C.
+     - none (not a fault)
+     - None needed. Rows crossing_power_on and crossing_ramp_start of ``signoff/havenref_crossings.toml`` run there in CI.
+     - The CI run named in the README.
+   * - E4
+     - The comment said that the set detector draws no current. With EN high at ff, 1.32 V and 100 C the enable block alone drew 123 nA against 41 nA before the change, leakage of the short devices beside supply_low.
+     - none
+     - The comment is corrected. The supply current at tt rose by under 0.01 uA and no row is affected.
+     - Row supply_current, CIRUN_SUPPLY.
+
+Cases that the reading worked through without a fault: the highest trip (fs at -20 C, 0.751 V mean, 6.5 mV sigma and 0.772 V at most over 200 mismatch samples of the detector), the added power-down current (3.2 nA at ff, 1.32 V and 100 C), operating points and DC sweeps of the supply with EN tied high at every process corner at both temperature ends (en_on always ends high), an EN edge at a settled supply (0.3 to 0.47 us later), a 1 us ramp, supply steps between 1.0 and 1.32 V in 1 ns, EN toggled during a ramp, and the loop of records in the bench.

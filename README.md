@@ -103,7 +103,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | Fault | Slip | Check that must fail |
 |---|---|---|
 | ptat_ota_inputs_swapped | the two OTA inputs of the PTAT loop swapped, so that loop feeds back positively | row startup |
-| startup_injectors_on_enable | both injector gates wired to the enable net, so no injector ever fires with EN high | row startup |
+| startup_injectors_on_enable | both injector gates wired to the enable net, so no injector ever fires with EN high | row startup, and row supply_current, which a run that did not start makes void (two entries) |
 | trim_switch_gates_crossed | the switch gates of trim bits 1 and 2 crossed, so the codes no longer rise in order | row trim_dnl, a figure of the model |
 | scct_well_on_vdd | the n-well of the PMOS SCCT tied to VDD instead of its upper source, in the layout script | lvs of the core |
 
@@ -111,7 +111,7 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 
 | Command | What it does |
 |---|---|
-| `make` | typical-corner characterisation: VREF, IREF, supply current, the best trim code and its VREF and IREF TC |
+| `make` | typical-corner characterisation of the nominal circuit: VREF, IREF, supply current, the best trim code and its VREF and IREF TC, and which blocks ran extracted (the eight codes of `tempco` run side by side, about 45 s on 8 cores) |
 | `make test` | the project's pytest tests, the own rule checks on the drawn core, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make gds` | draws the SCCT core into `build/gds/scct_core.gds` |
 | `make layout_png` | retakes `doc/scct_core_layout.png` from the GDS |

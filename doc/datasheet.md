@@ -24,7 +24,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 | VDD | supply | 1.0 to 1.32 V |
 | VSS | ground | |
 | EN | input | high runs the reference, low removes all bias. Schmitt input with about 150 fF. |
-| TRIM0, TRIM1, TRIM2 | input | trim code, TRIM2 the most significant bit. The nominal code is 4 (TRIM2 high). |
+| TRIM0, TRIM1, TRIM2 | input | trim code, TRIM2 the most significant bit. The nominal code is 4 (TRIM2 high). Each pin draws under 0.03 nA at 100 C at either level, with EN high or low. |
 | VREF | output | about 0.5 V with an output resistance of about 250 kOhm, for a high-impedance load and up to 10 pF |
 | IREF | output | about 1 uA sourced into a node held near 0.6 V |
 
@@ -67,13 +67,13 @@ The figures below come from ngspice runs of the whole circuit with the SCCT core
 | IREF compliance, highest load voltage | IREF within 1 % of its value at 0.6 V | 0.795 | 0.954 | 1.055 | V | corners, iref_compliance | extracted core |
 | IREF compliance, lowest load voltage | IREF within 1 % of its value at 0.6 V | 0 | 0 | 0 | V | corners, iref_compliance | extracted core |
 | Supply current | EN high | 7.00 | 7.46 | 7.96 | uA | corners, power_up | extracted core |
-| Supply current | EN low, 100 C | 4.0 | 16.8 | 65.1 | nA | corners, power_down | extracted core |
+| Supply current | EN low, 100 C, every pin counted, worst code | PD_MIN | PD_TYP | PD_MAX | nA | CI, power_down | extracted core |
 | Wake-up time | EN crossing VDD/2 to VREF within 1 % | 8.5 | 13.3 | 20.8 | us | corners, wakeup | extracted core |
-| Power-on time | EN tied to VDD, from VDD/2 to VREF within 1 % | 19.1 | 19.1 | 27.2 | us | corners, power_on | extracted core |
+| Power-on time | EN tied to VDD, from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms | PO_MIN | PO_TYP | PO_MAX | us | CI, power_on_ramps | extracted core |
 | PTAT loop phase margin | | 71.9 | 73.2 | 76.1 | deg | corners, stability | extracted core |
 | CTAT loop phase margin | | 84.8 | 85.0 | 85.7 | deg | corners, stability | extracted core |
 
-The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it. The model runs at 1.0 V here, to match the supply of the transistors' spread run, and its spread is taken at the temperature of each corner as theirs is. The power-on time at the corners' own temperatures hides its worst case. With ss devices, 1.0 V and 100 C it is 80.6 us, from a run of `power_on` at -20 and 100 C on commit 8858d7e (see the power-down and wake-up notes).
+The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it, as the sum of the currents of every source (VDD, EN, each TRIM pin and the IREF load) at the worst of the eight codes. The rows marked CI come from the sign-off of the CI run named in the README. The model runs at 1.0 V here, to match the supply of the transistors' spread run, and its spread is taken at the temperature of each corner as theirs is.
 
 ## Typical curves
 
@@ -125,11 +125,11 @@ These figures come from `.noise`, in which the kit's rppd resistors make both th
 
 ### Power-down and wake-up
 
-With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the supply current falls to 4 to 65 nA at 100 C (power_down bench, corners run), the largest at fast_hot. No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF), and reads below 0.4 mV 140 us after EN falls. IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
+With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the macro draws PD_MIN to PD_MAX nA at 100 C with every pin counted at the worst trim code (`power_down` in the CI run), the largest at fast_hot, and 4.91 to 16.77 nA at 27 C (`signoff sim` of `power_down` at 27 C on commit adfc553, where at tt and slow_cold the current was still falling by about 0.14 nA when it was read). At fast_hot the start-up block carries about 23 nA, the enable block 22 nA and the core 15 nA (an operating point with EN low, see `doc/design_notes.md`). No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF). IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
 
-When EN rises, VREF is within 1 % of its final value after 8.5 to 20.8 us into 10 pF, the longest at slow_cold, and at most 22.3 us from -20 to 100 C at the three corners (`wakeup` at -20, 27 and 100 C on commit 8858d7e). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+When EN rises, VREF is within 1 % of its final value after WU_MIN to WU_MAX us into 10 pF, the longest at slow_cold (`wakeup` in the CI run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
 
-With EN tied to VDD, the reference starts from the supply ramp alone. VREF is then within 1 % 19 to 27 us after VDD crosses half its final value at the corners' own temperatures, but 80.6 us with ss devices, 1.0 V and 100 C (`power_on` on commit 8858d7e). During a ramp the start-up sink runs from a low supply and lets the injector go at a few nanoamperes, and the OTA then charges its 15 pF compensation capacitor from a tail current that grows only with the loop. Where the start-up time matters, hold EN low until VDD is up and raise it then.
+With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most PO_MIN to PO_MAX us over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and PO_FS us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
 
 ### Choosing the trim code
 
@@ -143,7 +143,6 @@ A production trim search is planned for a later revision.
 
 ## Known limitations
 
-- With EN tied to VDD, the start from a supply ramp takes up to 80.6 us at ss, 1.0 V and 100 C, and at fs, 1.0 V and 100 C it has not settled 70 us after a 20 us ramp (`make crossings` on commit 1af84ce). The wake-up from EN, which the specification bounds, stays below 23 us, so EN should be raised after the supply is up.
 - The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
 - VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.443 V at ff with wcs passives, 1.0 V and 100 C, and 0.551 V at ss with bcs passives, 1.0 V and -20 C. IREF reads 0.79 and 1.23 uA there, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`signoff/havenref_crossings.toml`, run of `signoff run` in the CI run named in the README).
 - The VREF TC at tt is 78.1 ppm/C at the best code, against the stretch goal of 60 ppm/C.

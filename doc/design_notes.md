@@ -203,7 +203,7 @@ With EN tied high, `power_up` at fs, 1.0 V and 100 C (corner fs_hot_1v0 of the c
 
 The enable block now holds en_on low with a supply detector until VDD has passed its trip, so that every ramp starts as an EN edge does. To find how high the trip must be, a scratch copy of `power_on_ramps` on the same circuit drove EN with an ideal step to the supply at a set VDD during the ramp. At fs, 1.0 V and 100 C the slowest ramp settled in 108 us with the step at 0.3 V, in 22.3 us at 0.4 V and in 17.5 to 19.2 us from 0.5 to 0.7 V. With ss devices and wcs passives at 1.0 V and 100 C it settled in 26.0 us at 0.4 V. At -20 C the trip must stay well below the 1.0 V supply.
 
-The detector compares a PMOS with its gate at VSS (0.6u/10u) against four 0.3u/10u NMOS in series with their gates at the detector supply. At a low supply the NMOS stack wins by its lower threshold, and above the trip the PMOS wins by its eight times larger W/L. Through an inverter its output enters a NOR with the Schmitt output, in place of the first EN inverter, and it also opens the NMOS stack. The detector therefore latches and draws no current once it has tripped, and it is reset when EN falls. It hangs from its own PMOS switch on the Schmitt output, so it draws nothing with EN low either. The enable block alone on a ramp of 1.32 V in 1 ms (a scratch deck on commit 03d1f0b, not kept in the project) trips at:
+The detector compares a PMOS with its gate at VSS (0.6u/10u) against four 0.3u/10u NMOS in series with their gates at the detector supply. At a low supply the NMOS stack wins by its lower threshold, and above the trip the PMOS wins by its eight times larger W/L. Through an inverter its output enters a NOR with the Schmitt output, in place of the first EN inverter, and it also opens the NMOS stack. The detector therefore latches once it has tripped and then carries only leakage, and it is reset when EN falls. A short dip of the supply does not reset it, and the loops then recover from the state that the dip left (`supply_dip` records it). It hangs from its own PMOS switch on the Schmitt output, so it draws nothing with EN low either. The enable block alone on a ramp of 1.32 V in 1 ms (a scratch deck on commit 03d1f0b, not kept in the project) trips at:
 
 | Devices | -20 C | 27 C | 100 C |
 |---|---|---|---|
