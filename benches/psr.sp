@@ -14,15 +14,21 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-* Start the operating point from the enabled state and a running sink bias, since the
-* Schmitt input and the start-up decisions are latches, and the long PMOS stack of the
-* sink bias stalled gmin stepping at ff and 100 C.
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
+* Start the operating point from the enabled state, a running sink bias and the stage gates
+* near their running level, since the Schmitt input and the start-up decisions are latches, the
+* long PMOS stack of the sink bias stalled gmin stepping at ff and 100 C, and without the stage
+* gates the operating point failed at ff with wcs passives, 1.32 V and -20 C. A nodeset of the
+* supply detector's nodes instead found a state 90 mV low at slow_cold, so VREF is printed
+* for comparison with power_up.
+.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3 v(xdut.ptat_cg)=0.25 v(xdut.ctat_cg)=0.25
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* When gmin and source stepping fail, the transient that stands in for the operating point runs
+* 200 us instead of 10 us, well past the slowest start from EN, as in tempco.
+optran 1 1 1 100n 200u 0
 op
 let vref_dc = v(vref)
 let iref_dc = i(viref)
@@ -45,6 +51,7 @@ if running = 0
 end
 echo "psrr_1k_db = $&psrr_1k_db"
 echo "running = $&running"
+echo "vref_dc_v = $&op1.vref_dc"
 echo "psrr_100k_db = $&psrr_100k_db"
 echo "psrr_worst_db = $&psrr_worst_db"
 .endc
