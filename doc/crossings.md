@@ -132,3 +132,41 @@ The two runs that stopped on an EN edge were run again with `signoff sim` on a c
 | `power_up` at ff_wcs_hot_1v0, -20 C | VREF 0.4498 V, IREF 0.818 uA, both injectors below 0.1 pA, ramp and EN cycle within 0.008 mV, started = 0 |
 
 The start-up test of `power_up` fails there only on its VREF window (0.45 to 0.55 V), as at the other resistor crossings, which row crossing_vref holds. The other ten crossings were not run again.
+
+## After the trim inputs and the supply detector
+
+Run of `make crossings` on commit e1ad60a, 25 Dec 2026, with the trim inputs of minimum devices, `power_down` counting every pin at the worst of the eight codes, the supply detector in the enable block, and the new `power_on_ramps` bench (worst of ramps of 1 us, 20 us, 60 us and 1 ms with EN tied high, from VDD at 95 % to VREF within 1 %). Mismatch was left out. A figure in bold misses its row.
+
+| crossing | main_vref | main_iref | startup | ptat_loop_pm | ctat_loop_pm | psr_1k | psr_all_frequencies | wakeup | power_on_ramp_settle | power_down_current | vref_tc |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.5428 | 0.9889 | 1 | 76.11 | 84.78 | 42.21 | 24.12 | 21.14 | 20.82 | 3.973 | 74.66 |
+| ff_bcs_hot_1v0 | 0.4574 | 0.9963 | 1 | 72.53 | 85.81 | 48.04 | 22.49 | 13.57 | 14.36 | 47.48 | 107 |
+| ff_bcs_cold | 0.459 | 1.019 | 1 | 68.17 | 78.59 | 55.28 | 28.05 | 4.089 | 9.428 | 65.89 | 100.1 |
+| ss_bcs_cold | **0.5514** | **1.225** | **0** | 69.9 | 76.59 | 40.58 | 24.14 | 15.64 | 15.32 | 3.97 | 62.5 |
+| ff_wcs_cold | 0.4505 | 0.8199 | **0** | 74.71 | 87.25 | (54.58) | (28.06) | 13.57 | 14.6 | 65.89 | 106.8 |
+| ff_wcs_hot | **0.4439** | **0.7933** | **0** | 77.74 | 89.11 | 45.16 | 25.82 | 12.33 | 14.9 | 65.89 | 106.8 |
+| ff_wcs_hot_1v0 | **0.4426** | **0.7903** | **0** | 78.67 | 89.1 | 46.65 | 22.76 | 16.92 | 21.42 | 47.48 | 114.1 |
+| fs_wcs_cold | 0.5159 | 0.9399 | 1 | 75.32 | 84.43 | 54.53 | 27.93 | 13.65 | 14.01 | 29.45 | 91.92 |
+| sf_cold | 0.4828 | 0.9651 | 1 | 72.51 | 83.57 | 45.94 | 24.82 | 16.95 | 16.92 | 10.36 | 81.51 |
+| sf_hot | 0.4883 | 0.9594 | 1 | 74.57 | 86.11 | 55.19 | 24.94 | 12.79 | 14.21 | 18.58 | 78.93 |
+| fs_cold | 0.5189 | 1.038 | 1 | 73.64 | 81.59 | 44.99 | 25.05 | 15.6 | 15.62 | 21.88 | 82.94 |
+| fs_hot | 0.5207 | 1.023 | 1 | 75.02 | 85.99 | 50.46 | 24.96 | 11.14 | 12.33 | 29.45 | 82.33 |
+
+| crossing | scct_upper_saturation | scct_current_dependence | scct_ripple | en_high_level | en_mid_level |
+|---|---|---|---|---|---|
+| slow_cold | 596.1 | 9.285 | 0 | 0.0816 | 4.866 |
+| ff_bcs_hot_1v0 | 198.3 | 20.11 | 0 | 0.0025 | 2.214 |
+| ff_bcs_cold | 405.7 | 10.48 | 0.0001 | 0.0008 | 1.334 |
+| ss_bcs_cold | 610.6 | 10.74 | 0 | **1000** | 4.199 |
+| ff_wcs_cold | 391.5 | 8.897 | 0.0001 | 0.0009 | 1.451 |
+| ff_wcs_hot | 167.2 | 17.16 | 0 | **1000** | 1.483 |
+| ff_wcs_hot_1v0 | 175.3 | 17.12 | 0 | **1000** | 2.407 |
+| fs_wcs_cold | 439.8 | 9.048 | 0.0001 | 0.0007 | 1.772 |
+| sf_cold | 552.6 | 9.986 | 0 | 0.0141 | 3.411 |
+| sf_hot | 330.8 | 19.44 | 0 | 0.0231 | 1.897 |
+| fs_cold | 453.7 | 9.709 | 0 | 0.0006 | 3.476 |
+| fs_hot | 228.4 | 18.89 | 0 | 0.0046 | 1.778 |
+
+The figures in parentheses at ff_wcs_cold come from a later run: in this one the operating point of `psr` failed there and it printed nothing. `signoff sim` of `psr` on commit 7ea55c1, whose operating point is seeded at the stage gates, reads 54.58 dB at 1 kHz and 28.06 dB at worst, with VREF 0.4505 V as in `power_up` (see the design notes). The other benches printed their figures at every crossing.
+
+Every ramp with EN tied high settles within 21.4 us of VDD reaching 95 %, the slowest at ff with wcs passives, 1.0 V and 100 C, and the power-down current with every pin counted is at most 65.9 nA (ff at 1.32 V). The misses are those of the resistor crossings, as before: VREF 0.4426 to 0.5514 V and IREF 0.7903 to 1.225 uA, and the rows startup and en_high_level that need VREF inside 0.45 to 0.55 V there. At ff_wcs_cold row startup fails only at its 100 C point, where VREF reads 0.444 V.

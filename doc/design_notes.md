@@ -223,3 +223,7 @@ On the way:
 - A detector without the latch keeps its NMOS stack conducting, and a scratch run found about 110 nA in a 24-device stack at tt and 1.2 V.
 - The inverter NMOS leaked 9 nA with EN low at ff and 100 C as a single 0.3u/0.5u device.
 - The trip stopped the transient of `power_on_ramps` with timestep too small at the EN node, once on the 20 us ramp at fs, 1.0 V and 100 C and once on the 1 ms ramp at ff, 1.32 V and -10 C. Both complete with trtol=1, which the bench now sets.
+
+## Supply rejection operating point at ff and -20 C
+
+`make crossings` on commit e1ad60a, the first run with the supply detector, printed no supply rejection at ff with wcs passives, 1.32 V and -20 C: gmin and source stepping failed in the operating point of `psr`, and the transient that ngspice then runs in its place stopped with "timestep too small" at node vref. A nodeset of the detector's nodes (supply_ok high, supply_low low) let it converge, but at slow_cold the same nodeset settled on VREF 0.4527 V against 0.5428 V from `power_up`, with a PSR 19 dB too good at 1 kHz, and the bench's running window (0.3 to 0.7 V) passed it. The bench now seeds the stage gates at 0.25 V as the stability deck does, runs the fallback transient for 200 us as `tempco` does, and prints VREF at its operating point. On commit 7ea55c1 it reads VREF 0.50719, 0.54281 and 0.45853 V at tt, slow_cold and fast_hot, equal to `power_up`, with PSR unchanged, and 0.45053 V and 54.6 dB at 1 kHz at ff with wcs passives and -20 C.
