@@ -40,7 +40,9 @@ OTA_SWEEP = (-0.012, 0.012, 0.0004)  # V, inverting input against the other
 IREF_LOAD = 0.6  # V
 # A relative tolerance below 1e-4 sent the PSP devices into gmin and source stepping at most
 # points and left some on a wrong solution, so the absolute tolerances are tightened instead.
-BLOCK_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7"
+# With the default limit of 50 iterations a point of a nested sweep could stop short of its
+# solution (V_PTAT 0.27 mV off at slow_cold, -10 C and 0.6 uA), so each point may take 500.
+BLOCK_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 itl2=500"
 
 # MISMATCH
 SAMPLES = 24
