@@ -40,9 +40,10 @@ OTA_SWEEP = (-0.012, 0.012, 0.0004)  # V, inverting input against the other
 IREF_LOAD = 0.6  # V
 # A relative tolerance below 1e-4 sent the PSP devices into gmin and source stepping at most
 # points and left some on a wrong solution, so the absolute tolerances are tightened instead.
-# With the default limit of 50 iterations a point of a nested sweep could stop short of its
-# solution (V_PTAT 0.27 mV off at slow_cold, -10 C and 0.6 uA), so each point may take 500.
-BLOCK_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 itl2=500"
+# With the default gmin of 1e-12 S, points of the nested sweeps near -10 C at slow_cold landed
+# up to 22 mV off the same point of a run that differs only in trim code or held drains, so
+# gmin is 1e-15 S.
+BLOCK_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-15"
 
 # MISMATCH
 SAMPLES = 24

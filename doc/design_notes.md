@@ -228,6 +228,6 @@ On the way:
 
 `make crossings` on commit e1ad60a, the first run with the supply detector, printed no supply rejection at ff with wcs passives, 1.32 V and -20 C: gmin and source stepping failed in the operating point of `psr`, and the transient that ngspice then runs in its place stopped with "timestep too small" at node vref. A nodeset of the detector's nodes (supply_ok high, supply_low low) let it converge, but at slow_cold the same nodeset settled on VREF 0.4527 V against 0.5428 V from `power_up`, with a PSR 19 dB too good at 1 kHz, and the bench's running window (0.3 to 0.7 V) passed it. The bench now seeds the stage gates at 0.25 V as the stability deck does, runs the fallback transient for 200 us as `tempco` does, and prints VREF at its operating point. On commit 7ea55c1 it reads VREF 0.50719, 0.54281 and 0.45853 V at tt, slow_cold and fast_hot, equal to `power_up`, with PSR unchanged, and 0.45053 V and 54.6 dB at 1 kHz at ff with wcs passives and -20 C.
 
-## Model block sweep stopped short of its solution
+## Model block sweeps off their solution near -10 C
 
-The CI run on commit e1ad60a stopped the `model` bench at slow_cold: V_PTAT of the core and trim sweep with the leg drains held high differed by 0.27 mV from the sweep with them held low at one point (-10 C, 0.6 uA), against the 0.1 mV that the fit allows between runs that should agree. Every other point agreed within 0.1 mV and most within 1 uV. The new trim inverters changed the solver's path through the nested sweep, and ngspice's default limit of 50 iterations for a point of a DC sweep had let that point stop short. With `itl2=500` in the block decks the two sweeps of that deck agree within 1.5 uV everywhere (a copy of the deck from that run), and a lower gmin of 1e-15 S did as well, but it moves every point, so we kept the iteration limit.
+The CI run on commit e1ad60a stopped the `model` bench at slow_cold: V_PTAT of the core and trim sweep with the leg drains held high differed by 0.27 mV from the sweep with them held low at one point (-10 C, 0.6 uA), against the 0.1 mV that the fit allows between runs that should agree. Every other point agreed within 0.1 mV and most within 1 uV. The new trim inverters had changed the solver's path through the nested sweep. A limit of 500 iterations a point (`itl2`) cured that point but, in the next run at slow_cold, left code 2 with its drains held high 22 mV off near -10 C. With the default gmin of 1e-12 S added across every junction, the points near -10 C at slow_cold were poorly conditioned. With a gmin of 1e-15 S every run of the deck agrees with code 0 within 11 uV on V_PTAT and V_CTAT (a copy of the deck from that run), and the deck runs three times faster, so the block decks use it.
