@@ -210,17 +210,17 @@ The built specification was read as its users would run it, with runs of its own
      - ``power_down`` counted the VDD current alone, at code 4. With EN low and all three TRIM pins high the macro drew 61.2 nA from VDD and 46.3 nA through the pins at fast_hot (gate current of the trim inverters' 0.3u/4u input stacks), 107.5 nA against the 100 nA of row power_down_current.
      - major
      - ``power_down`` drives every pin from its own source through 10 kOhm, steps through the eight codes with EN low, and prints the sum of the magnitudes of every source's current (VDD, EN, TRIM0 to TRIM2 and the IREF load) at every code, the largest as ``idd_na``, and each pin's current at the worst code. Each trim inverter is a stack of two 0.15u/0.13u NMOS under one 0.15u/0.5u PMOS, so a TRIM pin draws at most 0.025 nA at 100 C at either level with EN high or low.
-     - Row power_down_current at every corner, CIRUN_R18.
+     - Row power_down_current at every corner, in the CI run named in the README: 17.0, 4.0 and 65.9 nA at tt, slow_cold and fast_hot, code 7 the worst at fast_hot, where each TRIM pin draws 0.023 nA, EN 0.54 nA and the IREF load 0.62 nA.
    * - R19
      - With EN tied to the supply, a 20 to 60 us supply ramp at fs, 1.0 V and 100 C brought VREF to 0.45 V only 142 us after the ramp, because each injector fired once at a low supply and let go while the loop current was a few nanoamperes.
      - major
      - A supply detector in the enable block holds en_on low until VDD passes its trip (0.34 V with sf devices at 100 C up to 0.74 V with fs devices at -20 C, on a 1 ms ramp), latches, and is cleared when EN falls, so every ramp starts as an EN edge does. Reviewed as an architecture change (E1 to E4 below).
-     - Own row power_on_ramp_settle (longest of ramps of 1 us, 20 us, 60 us and 1 ms, from VDD at 95 % to VREF within 1 %) and rows crossing_power_on and crossing_ramp_start at fs, 1.0 V and 100 C, CIRUN_R19.
+     - Own row power_on_ramp_settle (longest of ramps of 1 us, 20 us, 60 us and 1 ms, from VDD at 95 % to VREF within 1 %) and rows crossing_power_on and crossing_ramp_start at fs, 1.0 V and 100 C, in the CI run named in the README: 14.0, 20.8 and 9.1 us at tt, slow_cold and fast_hot. ``signoff sim`` on commit 03d1f0b (the same circuit): 17.4 us at fs, 1.0 V and 100 C, where crossing_ramp_start reads 1.
    * - R23
      - Row supply_current read met on a dead circuit: with the injectors wired to the enable net, ``power_up`` printed started = 0 and a supply current of 0.0345 uA.
      - minor
      - ``power_up`` prints a supply current of 1e6 uA when the run did not start.
-     - The faults check runs startup_injectors_on_enable against row supply_current as well as row startup, CIRUN_FAULTS.
+     - The faults check runs startup_injectors_on_enable against row supply_current as well as row startup, and both entries were caught in the CI run named in the README.
    * - R24
      - The comment of the fault startup_injectors_on_enable said that the supply ramp still starts the loops, while neither the ramp nor the EN cycle does.
      - minor
@@ -230,7 +230,7 @@ The built specification was read as its users would run it, with runs of its own
      - A temperature sweep of ``tempco`` could begin in a wrong state. At tt, sample 38, code 4 started 37 mV low at 100 C and read 671.7 ppm/C, and at fs, 1.32 V, 100 C sample 20, code 0 started 21 mV low. Both operating points came from ngspice's transient fallback, which runs 10 us by default and handed back a state before the loops had settled.
      - minor
      - The fallback runs 200 us. The post script fails a sample (TC of 1e6 ppm/C, best code -1) when any code's sweep has a second difference above 1.5e-3 of its mean, against 3.6e-4 for the largest honest bend, and the model bench stops on such a sweep.
-     - Rows vref_tc, vref_tc_trimmed and best_code_range, CIRUN_R25. ``signoff sim`` of ``tempco`` with 40 samples at tt on commit 9740623: sample 38 reads 77.2 ppm/C at code 3, and the largest code-4 TC of any sample is 113.6 ppm/C.
+     - Rows vref_tc, vref_tc_trimmed and best_code_range, in the CI run named in the README (every one of the 120 samples confirmed its sweeps, trimmed TC 63 to 123 ppm/C, best codes 2 to 5). ``signoff sim`` of ``tempco`` with 40 samples at tt on commit 9740623: sample 38 reads 77.2 ppm/C at code 3, and the largest code-4 TC of any sample is 113.6 ppm/C.
    * - R30
      - The design notes and the model bench described a second state of the NMOS SCCT near 0.2 uA and -10 C, where the circuit has one equilibrium.
      - minor (documents)
@@ -260,16 +260,16 @@ The supply detector of R19 changes the start-up, so it was reviewed as the plan 
      - The trip table given to the reader was taken before the last revision of the detector, which lowered the hot trips by 0.04 to 0.06 V (tt 0.45 V, ff 0.38 V, fs 0.54 V at 100 C on a 1 ms ramp), and sf at 100 C trips at 0.34 V. At 0.3 to 0.4 V an EN step had needed 22 to 108 us at fs, 1.0 V and 100 C, and the supply-ramp bench ran no sf or ff point at 1.0 V and 100 C.
      - minor
      - The design notes give the trip table of the last revision. ``make crossings`` runs ``power_on_ramps`` at every crossing, among them ff at 1.0 V and 100 C with both passive corners and sf at 1.32 V and 100 C.
-     - ``make crossings`` on commit e1ad60a (see ``doc/crossings.md``), CIRUN_E2.
+     - ``make crossings`` on commit e1ad60a (see ``doc/crossings.md``), which read 9.4 to 21.4 us from VDD at 95 % to VREF within 1 % at every crossing, 14.4 and 21.4 us for ff at 1.0 V and 100 C with bcs and wcs passives and 14.2 us for sf at 1.32 V and 100 C.
    * - E3
      - The reader found no CI corner for fs, 1.0 V and 100 C.
      - none (not a fault)
      - None needed. Rows crossing_power_on and crossing_ramp_start of ``signoff/havenref_crossings.toml`` run there in CI.
-     - The CI run named in the README.
+     - ``signoff sim`` of ``power_on_ramps`` and ``power_up`` at fs_hot_1v0 on commit 03d1f0b (17.4 us, started 1).
    * - E4
      - The comment said that the set detector draws no current. With EN high at ff, 1.32 V and 100 C the enable block alone drew 123 nA against 41 nA before the change, leakage of the short devices beside supply_low.
      - none
      - The comment is corrected. The supply current at tt rose by under 0.01 uA and no row is affected.
-     - Row supply_current, CIRUN_SUPPLY.
+     - Row supply_current, 7.47 uA at tt in the CI run named in the README.
 
 Cases that the reading worked through without a fault: the highest trip (fs at -20 C, 0.751 V mean, 6.5 mV sigma and 0.772 V at most over 200 mismatch samples of the detector), the added power-down current (3.2 nA at ff, 1.32 V and 100 C), operating points and DC sweeps of the supply with EN tied high at every process corner at both temperature ends (en_on always ends high), an EN edge at a settled supply (0.3 to 0.47 us later), a 1 us ramp, supply steps between 1.0 and 1.32 V in 1 ns, EN toggled during a ramp, and the loop of records in the bench.

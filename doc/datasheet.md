@@ -67,9 +67,9 @@ The figures below come from ngspice runs of the whole circuit with the SCCT core
 | IREF compliance, highest load voltage | IREF within 1 % of its value at 0.6 V | 0.795 | 0.954 | 1.055 | V | corners, iref_compliance | extracted core |
 | IREF compliance, lowest load voltage | IREF within 1 % of its value at 0.6 V | 0 | 0 | 0 | V | corners, iref_compliance | extracted core |
 | Supply current | EN high | 7.00 | 7.46 | 7.96 | uA | corners, power_up | extracted core |
-| Supply current | EN low, 100 C, every pin counted, worst code | PD_MIN | PD_TYP | PD_MAX | nA | CI, power_down | extracted core |
+| Supply current | EN low, 100 C, every pin counted, worst code | 4.0 | 17.0 | 65.9 | nA | CI, power_down | extracted core |
 | Wake-up time | EN crossing VDD/2 to VREF within 1 % | 8.5 | 13.3 | 20.8 | us | corners, wakeup | extracted core |
-| Power-on time | EN tied to VDD, from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms | PO_MIN | PO_TYP | PO_MAX | us | CI, power_on_ramps | extracted core |
+| Power-on time | EN tied to VDD, from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms | 9.1 | 14.0 | 20.8 | us | CI, power_on_ramps | extracted core |
 | PTAT loop phase margin | | 71.9 | 73.2 | 76.1 | deg | corners, stability | extracted core |
 | CTAT loop phase margin | | 84.8 | 85.0 | 85.7 | deg | corners, stability | extracted core |
 
@@ -125,11 +125,11 @@ These figures come from `.noise`, in which the kit's rppd resistors make both th
 
 ### Power-down and wake-up
 
-With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the macro draws PD_MIN to PD_MAX nA at 100 C with every pin counted at the worst trim code (`power_down` in the CI run), the largest at fast_hot, and 4.91 to 16.77 nA at 27 C (`signoff sim` of `power_down` at 27 C on commit adfc553, where at tt and slow_cold the current was still falling by about 0.14 nA when it was read). At fast_hot the start-up block carries about 23 nA, the enable block 22 nA and the core 15 nA (an operating point with EN low, see `doc/design_notes.md`). No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF). IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
+With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the macro draws 4.0 to 65.9 nA at 100 C with every pin counted at the worst trim code (`power_down` in the CI run), the largest at fast_hot, and 4.91 to 16.77 nA at 27 C (`signoff sim` of `power_down` at 27 C on commit adfc553, where at tt and slow_cold the current was still falling by about 0.14 nA when it was read). At fast_hot the start-up block carries about 23 nA, the enable block 22 nA and the core 15 nA (an operating point with EN low, see `doc/design_notes.md`). No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF). IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
 
-When EN rises, VREF is within 1 % of its final value after WU_MIN to WU_MAX us into 10 pF, the longest at slow_cold (`wakeup` in the CI run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+When EN rises, VREF is within 1 % of its final value after 8.8 to 21.1 us into 10 pF, the longest at slow_cold (`wakeup` in the CI run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
 
-With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most PO_MIN to PO_MAX us over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and PO_FS us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
+With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most 9.1 to 20.8 us, the worst over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and 17.4 us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
 
 ### Choosing the trim code
 
