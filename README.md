@@ -46,7 +46,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 ## Results
 
-The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit e1ad60a (signoff 1.6c, 25 Dec 2026), made while `make crossings` shared the machine. Its verdict for `signoff/havenref.toml` was SIGNOFF FAIL, because the `model` bench stopped at slow_cold on a block-sweep point 0.27 mV off its solution (see the design notes), which left rows model_agreement and trim_dnl without a figure there and the fault trim_switch_gates_crossed with nothing to catch. Every other row was met, and the other three faults were caught, both entries of startup_injectors_on_enable among them. `make test` stopped there, so the crossing and core configurations were not run by it. The two model rows are therefore from `signoff sim` of `model` at each corner on commit 7b5f906, which runs the model's block decks with a gmin of 1e-15 S. Commit 7b5f906 changes no circuit from e1ad60a, and its other bench changes (the operating point of `psr`, which printed the same figures at the three corners, and the supply-ramp clock, which starts at the same edge on a monotonic ramp) leave the rows as they are. A CI run on a clean clone of 7b5f906 ended SIGNOFF PASS for `signoff/havenref.toml` (26 of 26 spec items in 1929 s, with the same model figures, and 4 of 4 faults) and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, where only rows crossing_vref and crossing_iref of `signoff/pending` fail. Its run of `signoff/scct_core.toml` had not finished when these notes were written. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
+The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit e1ad60a (signoff 1.6c, 25 Dec 2026), made while `make crossings` shared the machine. Its verdict for `signoff/havenref.toml` was SIGNOFF FAIL, because the `model` bench stopped at slow_cold on a block-sweep point 0.27 mV off its solution (see the design notes), which left rows model_agreement and trim_dnl without a figure there and the fault trim_switch_gates_crossed with nothing to catch. Every other row was met, and the other three faults were caught, both entries of startup_injectors_on_enable among them. `make test` stopped there, so the crossing and core configurations were not run by it. The two model rows are therefore from `signoff sim` of `model` at each corner on commit 7b5f906, which runs the model's block decks with a gmin of 1e-15 S. Commit 7b5f906 changes no circuit from e1ad60a, and its other bench changes (the operating point of `psr`, which printed the same figures at the three corners, and the supply-ramp clock, which starts at the same edge on a monotonic ramp) leave the rows as they are. A CI run on a clean clone of 7b5f906 ended SIGNOFF PASS for `signoff/havenref.toml` (26 of 26 spec items in 1929 s, with the same model figures, and 4 of 4 faults) and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, where only rows crossing_vref and crossing_iref of `signoff/pending` fail. `signoff/scct_core.toml` ended SIGNOFF PASS, and `.ci/run` exited 0 after 2370 s in `make test` (39.5 minutes, above the 30 minutes we aim at, most of it in the 120 mismatch samples of `tempco`). The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
