@@ -69,9 +69,11 @@ xppa ptat_injb ptat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xppb ptat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * PTAT INJECTOR
-* One to three microamperes into the stage gate. A stronger injector overshoots at ff and sf,
-* -20 C, where the OTA then pulls the stage gate below VSS and the loop needs a second shot.
-xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=8u
+* About 1.7 to 2.2 uA into the stage gate at ss and 1.0 V, 5.6 uA at ff, 1.32 V and -20 C. The
+* 8 um injector ran 5 us at ss, 1.0 V and 20 C with EN between the rails, and a 4 um one
+* overshoots at ff and sf, -20 C, where the OTA can then pull the stage gate below VSS and the
+* loop needs a second shot.
+xpinj ptat_cg ptat_injb VDD VDD sg13_lv_pmos w=0.5u l=5u
 
 * CTAT SENSE
 xcse ctat_sn ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
@@ -93,5 +95,5 @@ xcpa ctat_injb ctat_need VDD VDD sg13_lv_pmos w=0.6u l=2u
 xcpb ctat_injb en_on VDD VDD sg13_lv_pmos w=0.6u l=2u
 
 * CTAT INJECTOR
-xcinj ctat_cg ctat_injb VDD VDD sg13_lv_pmos w=0.5u l=8u
+xcinj ctat_cg ctat_injb VDD VDD sg13_lv_pmos w=0.5u l=5u
 .ends startup
