@@ -13,6 +13,7 @@ CROSSINGS = [
     ("ff_bcs_hot_1v0", "ff", 1.0, 100, "bcs"),
     ("ff_bcs_cold", "ff", 1.32, -20, "bcs"),
     ("ss_bcs_cold", "ss", 1.0, -20, "bcs"),
+    ("ss_bcs_hot_1v0", "ss", 1.0, 100, "bcs"),
     ("ff_wcs_cold", "ff", 1.32, -20, "wcs"),
     ("ff_wcs_hot", "ff", 1.32, 100, "wcs"),
     ("ff_wcs_hot_1v0", "ff", 1.0, 100, "wcs"),
