@@ -85,40 +85,42 @@ xpc1 ctat_v VSS ctat_top ctat_top sg13_lv_pmos w=2u l=1u
 xpc2 VSS VSS ctat_v ctat_top sg13_lv_pmos w=40u l=1u ng=4
 
 * PTAT VREF LEGS
-* 3.5 units: three units and a string of two.
+* 2.75 units: two units and strings of two and four.
 xmpv0 VREF ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmpv1 VREF ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
-xmpv2 VREF ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmpvh_0 pvh_1 ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmpvh_1 VREF ptat_mg pvh_1 VDD sg13_lv_pmos w=2u l=8u
+xmpvq_0 pvq_1 ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmpvq_1 pvq_2 ptat_mg pvq_1 VDD sg13_lv_pmos w=2u l=8u
+xmpvq_2 pvq_3 ptat_mg pvq_2 VDD sg13_lv_pmos w=2u l=8u
+xmpvq_3 VREF ptat_mg pvq_3 VDD sg13_lv_pmos w=2u l=8u
 
 * PTAT VREF TRIM LEGS
-* LSB of 1/6 unit (a string of six), about 4 % of the PTAT share and 40 ppm/C of TC.
+* LSB of a quarter unit (a string of four), about 7 % of the PTAT share and 90 ppm/C
+* of slope, so that the nominal best code stays within 2 to 5 at every crossing.
 xmvt0_0 vt0_1 ptat_mg ts0 VDD sg13_lv_pmos w=2u l=8u
 xmvt0_1 vt0_2 ptat_mg vt0_1 VDD sg13_lv_pmos w=2u l=8u
 xmvt0_2 vt0_3 ptat_mg vt0_2 VDD sg13_lv_pmos w=2u l=8u
-xmvt0_3 vt0_4 ptat_mg vt0_3 VDD sg13_lv_pmos w=2u l=8u
-xmvt0_4 vt0_5 ptat_mg vt0_4 VDD sg13_lv_pmos w=2u l=8u
-xmvt0_5 VREF ptat_mg vt0_5 VDD sg13_lv_pmos w=2u l=8u
+xmvt0_3 VREF ptat_mg vt0_3 VDD sg13_lv_pmos w=2u l=8u
 xmvt1_0 vt1_1 ptat_mg ts1 VDD sg13_lv_pmos w=2u l=8u
-xmvt1_1 vt1_2 ptat_mg vt1_1 VDD sg13_lv_pmos w=2u l=8u
-xmvt1_2 VREF ptat_mg vt1_2 VDD sg13_lv_pmos w=2u l=8u
-xmvt2a_0 vt2a_1 ptat_mg ts2 VDD sg13_lv_pmos w=2u l=8u
-xmvt2a_1 vt2a_2 ptat_mg vt2a_1 VDD sg13_lv_pmos w=2u l=8u
-xmvt2a_2 VREF ptat_mg vt2a_2 VDD sg13_lv_pmos w=2u l=8u
-xmvt2b_0 vt2b_1 ptat_mg ts2 VDD sg13_lv_pmos w=2u l=8u
-xmvt2b_1 vt2b_2 ptat_mg vt2b_1 VDD sg13_lv_pmos w=2u l=8u
-xmvt2b_2 VREF ptat_mg vt2b_2 VDD sg13_lv_pmos w=2u l=8u
+xmvt1_1 VREF ptat_mg vt1_1 VDD sg13_lv_pmos w=2u l=8u
+xmvt2 VREF ptat_mg ts2 VDD sg13_lv_pmos w=2u l=8u
 
 * PTAT IREF LEGS
-* Half of the VREF legs: one unit and strings of two and four.
+* Half of the VREF legs: one unit and strings of four and eight.
 xmpi0 IREF ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
-xmpih_0 pih_1 ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
-xmpih_1 IREF ptat_mg pih_1 VDD sg13_lv_pmos w=2u l=8u
 xmpiq_0 piq_1 ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmpiq_1 piq_2 ptat_mg piq_1 VDD sg13_lv_pmos w=2u l=8u
 xmpiq_2 piq_3 ptat_mg piq_2 VDD sg13_lv_pmos w=2u l=8u
 xmpiq_3 IREF ptat_mg piq_3 VDD sg13_lv_pmos w=2u l=8u
+xmpie_0 pie_1 ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmpie_1 pie_2 ptat_mg pie_1 VDD sg13_lv_pmos w=2u l=8u
+xmpie_2 pie_3 ptat_mg pie_2 VDD sg13_lv_pmos w=2u l=8u
+xmpie_3 pie_4 ptat_mg pie_3 VDD sg13_lv_pmos w=2u l=8u
+xmpie_4 pie_5 ptat_mg pie_4 VDD sg13_lv_pmos w=2u l=8u
+xmpie_5 pie_6 ptat_mg pie_5 VDD sg13_lv_pmos w=2u l=8u
+xmpie_6 pie_7 ptat_mg pie_6 VDD sg13_lv_pmos w=2u l=8u
+xmpie_7 IREF ptat_mg pie_7 VDD sg13_lv_pmos w=2u l=8u
 
 * PTAT IREF TRIM LEGS
 xmit0_0 it0_1 ptat_mg ts0 VDD sg13_lv_pmos w=2u l=8u
@@ -128,20 +130,13 @@ xmit0_3 it0_4 ptat_mg it0_3 VDD sg13_lv_pmos w=2u l=8u
 xmit0_4 it0_5 ptat_mg it0_4 VDD sg13_lv_pmos w=2u l=8u
 xmit0_5 it0_6 ptat_mg it0_5 VDD sg13_lv_pmos w=2u l=8u
 xmit0_6 it0_7 ptat_mg it0_6 VDD sg13_lv_pmos w=2u l=8u
-xmit0_7 it0_8 ptat_mg it0_7 VDD sg13_lv_pmos w=2u l=8u
-xmit0_8 it0_9 ptat_mg it0_8 VDD sg13_lv_pmos w=2u l=8u
-xmit0_9 it0_10 ptat_mg it0_9 VDD sg13_lv_pmos w=2u l=8u
-xmit0_10 it0_11 ptat_mg it0_10 VDD sg13_lv_pmos w=2u l=8u
-xmit0_11 IREF ptat_mg it0_11 VDD sg13_lv_pmos w=2u l=8u
+xmit0_7 IREF ptat_mg it0_7 VDD sg13_lv_pmos w=2u l=8u
 xmit1_0 it1_1 ptat_mg ts1 VDD sg13_lv_pmos w=2u l=8u
 xmit1_1 it1_2 ptat_mg it1_1 VDD sg13_lv_pmos w=2u l=8u
 xmit1_2 it1_3 ptat_mg it1_2 VDD sg13_lv_pmos w=2u l=8u
-xmit1_3 it1_4 ptat_mg it1_3 VDD sg13_lv_pmos w=2u l=8u
-xmit1_4 it1_5 ptat_mg it1_4 VDD sg13_lv_pmos w=2u l=8u
-xmit1_5 IREF ptat_mg it1_5 VDD sg13_lv_pmos w=2u l=8u
+xmit1_3 IREF ptat_mg it1_3 VDD sg13_lv_pmos w=2u l=8u
 xmit2_0 it2_1 ptat_mg ts2 VDD sg13_lv_pmos w=2u l=8u
-xmit2_1 it2_2 ptat_mg it2_1 VDD sg13_lv_pmos w=2u l=8u
-xmit2_2 IREF ptat_mg it2_2 VDD sg13_lv_pmos w=2u l=8u
+xmit2_1 IREF ptat_mg it2_1 VDD sg13_lv_pmos w=2u l=8u
 
 * CTAT MASTER
 xmcm0 ctat_mg ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
@@ -155,12 +150,103 @@ xmcr1 ctat_r ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmct0 ctat_tail ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 
 * CTAT VREF LEGS
+* 4.25 units: four units and a string of four.
 xmcv0 VREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmcv1 VREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmcv2 VREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmcv3 VREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmcvq_0 cvq_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmcvq_1 cvq_2 ctat_mg cvq_1 VDD sg13_lv_pmos w=2u l=8u
+xmcvq_2 cvq_3 ctat_mg cvq_2 VDD sg13_lv_pmos w=2u l=8u
+xmcvq_3 VREF ctat_mg cvq_3 VDD sg13_lv_pmos w=2u l=8u
 
 * CTAT IREF LEGS
+* Half of the VREF legs: two units and a string of eight.
 xmci0 IREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmci1 IREF ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmcie_0 cie_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmcie_1 cie_2 ctat_mg cie_1 VDD sg13_lv_pmos w=2u l=8u
+xmcie_2 cie_3 ctat_mg cie_2 VDD sg13_lv_pmos w=2u l=8u
+xmcie_3 cie_4 ctat_mg cie_3 VDD sg13_lv_pmos w=2u l=8u
+xmcie_4 cie_5 ctat_mg cie_4 VDD sg13_lv_pmos w=2u l=8u
+xmcie_5 cie_6 ctat_mg cie_5 VDD sg13_lv_pmos w=2u l=8u
+xmcie_6 cie_7 ctat_mg cie_6 VDD sg13_lv_pmos w=2u l=8u
+xmcie_7 IREF ctat_mg cie_7 VDD sg13_lv_pmos w=2u l=8u
+
+* CURVATURE HINGES
+* Each hinge node gets k units of CTAT current and loses half a PTAT unit to a sink, so
+* its diode carries the excess of the PTAT copy above the temperature where the two cross,
+* and copies of it lift the hot end of VREF and IREF. The three crossings are staggered so
+* that no kink of the 5 C tempco sweep trips its bend check. Nothing here feeds back into
+* either loop, and a dead PTAT loop leaves every hinge off.
+
+* HINGE SINK BIAS
+* Thick-oxide NMOS, biased near 0.6 V of gate-source voltage. Thin-oxide sinks sat at
+* 0.15 V at ff and 100 C, so with EN low each still leaked 3.8 nA through its hinge diode
+* into VREF and IREF. Without a cascode their drain-induced barrier lowering also moved
+* the crossings with VDD, enough to move the best code at fs by one from 1.0 to 1.32 V.
+xmhf hinge_bias ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xnhd0 hinge_bias hinge_bias VSS VSS sg13_hv_nmos w=2u l=8u
+xnhd1 hinge_bias hinge_bias VSS VSS sg13_hv_nmos w=2u l=8u
+
+* HINGE 1
+* CTAT strings of four and five (0.45 unit), crossing near 5 C at tt.
+* Diode of four units, two units into VREF and one into IREF.
+xnhs1 hinge1 hinge_bias VSS VSS sg13_hv_nmos w=2u l=8u
+xmh1a_0 h1a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1a_1 h1a_2 ctat_mg h1a_1 VDD sg13_lv_pmos w=2u l=8u
+xmh1a_2 h1a_3 ctat_mg h1a_2 VDD sg13_lv_pmos w=2u l=8u
+xmh1a_3 hinge1 ctat_mg h1a_3 VDD sg13_lv_pmos w=2u l=8u
+xmh1b_0 h1b_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1b_1 h1b_2 ctat_mg h1b_1 VDD sg13_lv_pmos w=2u l=8u
+xmh1b_2 h1b_3 ctat_mg h1b_2 VDD sg13_lv_pmos w=2u l=8u
+xmh1b_3 h1b_4 ctat_mg h1b_3 VDD sg13_lv_pmos w=2u l=8u
+xmh1b_4 hinge1 ctat_mg h1b_4 VDD sg13_lv_pmos w=2u l=8u
+xmh1d0 hinge1 hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1d1 hinge1 hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1d2 hinge1 hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1d3 hinge1 hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1v0 VREF hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1v1 VREF hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh1i0 IREF hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
+
+* HINGE 2
+* CTAT strings of three and four (0.583 unit), crossing near 50 C at tt.
+* Diode of four units, one unit into VREF and a string of two into IREF.
+xnhs2 hinge2 hinge_bias VSS VSS sg13_hv_nmos w=2u l=8u
+xmh2a_0 h2a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2a_1 h2a_2 ctat_mg h2a_1 VDD sg13_lv_pmos w=2u l=8u
+xmh2a_2 hinge2 ctat_mg h2a_2 VDD sg13_lv_pmos w=2u l=8u
+xmh2b_0 h2b_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2b_1 h2b_2 ctat_mg h2b_1 VDD sg13_lv_pmos w=2u l=8u
+xmh2b_2 h2b_3 ctat_mg h2b_2 VDD sg13_lv_pmos w=2u l=8u
+xmh2b_3 hinge2 ctat_mg h2b_3 VDD sg13_lv_pmos w=2u l=8u
+xmh2d0 hinge2 hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2d1 hinge2 hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2d2 hinge2 hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2d3 hinge2 hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2v0 VREF hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2i0_0 h2i0_1 hinge2 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh2i0_1 IREF hinge2 h2i0_1 VDD sg13_lv_pmos w=2u l=8u
+
+* HINGE 3
+* CTAT strings of two and four (0.75 unit), crossing near 90 C at tt.
+* Diode of four units, three units into VREF, and one unit and a string of two into IREF.
+xnhs3 hinge3 hinge_bias VSS VSS sg13_hv_nmos w=2u l=8u
+xmh3a_0 h3a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3a_1 hinge3 ctat_mg h3a_1 VDD sg13_lv_pmos w=2u l=8u
+xmh3b_0 h3b_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3b_1 h3b_2 ctat_mg h3b_1 VDD sg13_lv_pmos w=2u l=8u
+xmh3b_2 h3b_3 ctat_mg h3b_2 VDD sg13_lv_pmos w=2u l=8u
+xmh3b_3 hinge3 ctat_mg h3b_3 VDD sg13_lv_pmos w=2u l=8u
+xmh3d0 hinge3 hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3d1 hinge3 hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3d2 hinge3 hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3d3 hinge3 hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3v0 VREF hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3v1 VREF hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3v2 VREF hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3i0 IREF hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3i1_0 h3i1_1 hinge3 VDD VDD sg13_lv_pmos w=2u l=8u
+xmh3i1_1 IREF hinge3 h3i1_1 VDD sg13_lv_pmos w=2u l=8u
 .ends scct_core
