@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import tc, trim, wrdata  # noqa: E402
 from model import fit  # noqa: E402
-from model.params import BITS, Parameters, sigma  # noqa: E402
+from model.params import BITS, HINGE_SHIFTS, SHIFTS, Hinges, Leg, Parameters, sigma  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
 
 TOP = Path("circuit/havenref.sp")
@@ -38,6 +38,11 @@ HOLDS = {  # V, each held leg node at two levels that bracket its operating rang
 DRIVE = (0.05, 0.75, 0.025)  # V, resistor tops
 OTA_SWEEP = (-0.012, 0.012, 0.0004)  # V, inverting input against the other
 IREF_LOAD = 0.6  # V
+HINGES = ("hinge1", "hinge2", "hinge3")  # diode nodes of the curvature hinges inside scct_core
+RATIO = (1.2, 0.8, -0.01)  # CTAT master over its operating point, in the hinge sweep
+# Held hinge nodes sit this conductance away from VDD, which leaves a few microvolts across
+# the hinge diode.
+HINGE_HOLD = 1e-2  # S
 # A relative tolerance below 1e-4 sent the PSP devices into gmin and source stepping at most
 # points and left some on a wrong solution, so the absolute tolerances are tightened instead.
 # With the default gmin of 1e-12 S, points of the nested sweeps near -10 C at slow_cold landed
@@ -168,13 +173,16 @@ def core_deck(ports, header, netlist, vdd, loop):
 
     For the PTAT sweep the CTAT master gate is tied to VDD, so that no gate floats. For the
     CTAT sweep the PTAT master runs at REFERENCE, since the NMOS SCCT stalls the solver
-    without current, and its share is taken away in the fit.
+    without current, and its share is taken away in the fit. The hinge nodes are held at VDD,
+    because with the CTAT master off every hinge would pass its whole sink current into VREF
+    and IREF.
     """
     lines = [f"vdd vdd 0 {vdd}", "iptat ptat_mg 0 0"]
     lines += ["vctat_off ctat_mg vdd 0"] if loop == "ptat" else ["ictat ctat_mg 0 0"]
     lines += [f"vtrim{bit} trim{bit}x 0 0" for bit in BITS] + trim_elements(ports)
     lines += [f"v{node} {node} 0 {low}" for node, (low, _) in HOLDS.items()]
     lines.append(instance("xcore", "scct_core", ports, CORE_NETS))
+    lines += [f"v{node} xcore.{node} vdd 0" for node in HINGES]
 
     body = []
     for hold in (0, 1):
@@ -188,6 +196,49 @@ def core_deck(ports, header, netlist, vdd, loop):
             body += [f"alter iptat dc = {REFERENCE:.6g}", sweep_line("ictat", MASTER, TEMPS), CTAT_VECTORS,
                      f"wrdata ctat_hold{hold}.dat {CTAT_NAMES}"]
     return (head(f"havenref model: scct_core with trim against {loop.upper()} master current and temperature",
+                 header, netlist)
+            + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
+
+
+def hinge_hold(control):
+    """Elements that hold every hinge node at VDD while node control is at 1 V, and leave it free at 0 V."""
+    return [f"b{node} xcore.{node} vdd i = {HINGE_HOLD:g} * v({control}) * (v(xcore.{node}) - v(vdd))"
+            for node in HINGES]
+
+
+HINGE_NAMES = "i_vref i_iref"
+
+
+def hinge_deck(ports, header, netlist, vdd, temps, point):
+    """scct_core with trim at the model's operating point, with the hinges free and held.
+
+    Both masters and the resistor legs follow the operating point through the temperature
+    sweep, and the CTAT master is swept about its own over RATIO. VREF and IREF sit at both
+    of their held levels.
+    """
+    def follow(values):
+        return temperature(temps, values)
+
+    lines = [f"vdd vdd 0 {vdd}", "vratio ratio 0 1", "vhinges held 0 0"]
+    lines += [f"vtrim{bit} trim{bit}x 0 0" for bit in BITS] + trim_elements(ports)
+    lines += [f"bptat ptat_mg 0 i = {follow(point['ptat_master'])}",
+              f"bctat ctat_mg 0 i = v(ratio) * {follow(point['ctat_master'])}"]
+    for node in ("ptat_r", "ctat_r"):
+        lines += [f"v{node} {node} {node}_held 0", f"b{node} {node}_held 0 v = {follow(point[node])}"]
+    for node in ("ptat_tail", "ctat_tail"):
+        lines.append(f"v{node} {node} 0 {0.5 * sum(HOLDS[node]):.6g}")
+    lines += [f"v{node} {node} 0 {HOLDS[node][0]}" for node in ("vref", "iref")]
+    lines.append(instance("xcore", "scct_core", ports, CORE_NETS))
+    lines += hinge_hold("held")
+
+    body = []
+    for hold in (0, 1):
+        body += [f"alter v{node} dc = {HOLDS[node][hold]:.6g}" for node in ("vref", "iref")]
+        for state, held in (("free", 0), ("held", 1)):
+            body += [f"alter vhinges dc = {held}", sweep_line("vratio", RATIO, TEMPS),
+                     "let i_vref = i(vvref)", "let i_iref = i(viref)",
+                     f"wrdata hinge_hold{hold}_{state}.dat {HINGE_NAMES}"]
+    return (head("havenref model: scct_core hinges against the CTAT master about the operating point",
                  header, netlist)
             + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
 
@@ -236,16 +287,17 @@ def ota_deck(ports, header, netlist, vdd, temps, stimuli, sweep_temps):
             + "\n".join(lines) + "\n\n" + CONTROL.format(body="\n".join(body)))
 
 
-# Steps of a mismatch sample: the PTAT master alone at codes 0, 1, 2 and 4, then both masters at code 0.
-STEPS = {"ptat_code0": 0, "ptat_code1": 1, "ptat_code2": 2, "ptat_code4": 4, "both": 0}
+# Steps of a mismatch sample: the PTAT master alone at codes 0, 1, 2 and 4, then both masters at
+# code 0, with the hinge nodes held at VDD, and last both masters with the hinges free.
+STEPS = {"ptat_code0": 0, "ptat_code1": 1, "ptat_code2": 2, "ptat_code4": 4, "both": 0, "hinges": 0}
 
 
 def mismatch_deck(ports, header, netlist, vdd, ends):
     """scct_core with trim and res_bank at the model's operating point at the two mismatch temperatures.
 
-    A step index sets the trim code and the CTAT master, and every other source follows the
-    operating point through temperature. Each step walks down from 100 C, because a fresh
-    operating point at -20 C failed for some samples.
+    A step index sets the trim code, the CTAT master and the hinge hold, and every other
+    source follows the operating point through temperature. Each step walks down from 100 C,
+    because a fresh operating point at -20 C failed for some samples.
     """
     temps = [end["temp"] for end in ends]
 
@@ -257,7 +309,8 @@ def mismatch_deck(ports, header, netlist, vdd, ends):
         step = [s for s, code in enumerate(STEPS.values()) if code >> bit & 1][0]
         lines.append(f"btrim{bit} trim{bit}x 0 v = {vdd} * u(0.5 - abs(v(step) - {step}))")
     lines += trim_elements(ports)
-    both = len(STEPS) - 1
+    both = list(STEPS).index("both")
+    free = list(STEPS).index("hinges")
     lines += [
         f"bptat ptat_mg 0 i = {follow([end['ptat_master'] for end in ends])}",
         f"bctat ctat_mg 0 i = {follow([end['ctat_master'] for end in ends])}"
@@ -266,11 +319,12 @@ def mismatch_deck(ports, header, netlist, vdd, ends):
     for node in HOLDS:
         lines += [f"v{node} {node} {node}_held 0", f"b{node} {node}_held 0 v = {follow([end['holds'][node] for end in ends])}"]
     lines.append(instance("xcore", "scct_core", ports, CORE_NETS))
+    lines += [f"bhinges held 0 v = u({free - 0.5} - v(step))"] + hinge_hold("held")
     for n in (1, 2, 3):
         lines += [f"vr{n} top{n} r{n} 0", f"btop{n} top{n} 0 v = {follow([end['top'][n] for end in ends])}"]
     lines.append(instance("xres", "res_bank", ports, {"ptat_r": "r1", "ctat_r": "r3", "vref": "r2", "vss": "0"}))
 
-    body = [f"dc temp {WALK[0]:g} {WALK[-1]:g} {WALK[1] - WALK[0]:g} vstep 0 {both} 1",
+    body = [f"dc temp {WALK[0]:g} {WALK[-1]:g} {WALK[1] - WALK[0]:g} vstep 0 {len(STEPS) - 1} 1",
             PTAT_VECTORS, "let i_r1 = i(vr1)", "let i_r2 = i(vr2)", "let i_r3 = i(vr3)",
             f"wrdata blocks.dat {PTAT_NAMES} i_ctat_r i_r1 i_r2 i_r3"]
     return (head("havenref model: one mismatch sample of scct_core, trim and res_bank", header, netlist)
@@ -352,7 +406,7 @@ def characterise(bench, ports):
     temp = np.sort(TEMPS)
     no_error = {loop: np.zeros(len(temp)) for loop in ("ptat", "ctat")}
     params = Parameters(bench.corner, temp, ptat, ctat, v_ptat, v_ctat, no_error, drive, resistors, IREF_LOAD,
-                        switch_drop)
+                        switch_drop, no_hinges(temp, master))
 
     # LOOP ERRORS
     # The OTAs see the operating point of the model without loop errors. The errors move it by
@@ -361,8 +415,25 @@ def characterise(bench, ports):
     stimuli = [ota_stimulus(params, point, k) for k in range(len(temp))]
     bench.run("ota", ota_deck(ports, bench.header, bench.netlist, bench.vdd, temp, stimuli, TEMPS))
     error = loop_errors(bench.read("ota.dat"), TEMPS, stimuli, bench.folder)
+    params = Parameters(bench.corner, temp, ptat, ctat, v_ptat, v_ctat, error, drive, resistors, IREF_LOAD,
+                        switch_drop, no_hinges(temp, master))
+
+    # HINGES
+    point = {name: values[0] for name, values in Reference(params).solve((NOMINAL_CODE,)).items()}
+    bench.run("hinges", hinge_deck(ports, bench.header, bench.netlist, bench.vdd, temp, point))
+    runs = {(hold, state == "free"): bench.read(f"hinge_hold{hold}_{state}.dat")
+            for hold in (0, 1) for state in ("free", "held")}
+    hinges = fit.hinges(runs, TEMPS, grid(*RATIO), holds, point["ptat_master"], point["ctat_master"])
     return Parameters(bench.corner, temp, ptat, ctat, v_ptat, v_ctat, error, drive, resistors, IREF_LOAD,
-                      switch_drop)
+                      switch_drop, hinges)
+
+
+def no_hinges(temp, master):
+    """A hinge table without current, for the operating point of the loops, which the hinges do not load."""
+    middle = np.full(len(temp), master.mean())
+    current = np.zeros((2, len(temp), 3))
+    outputs = {output: Leg(HOLDS[output], current) for output in ("vref", "iref")}
+    return Hinges(middle, middle, np.array([1e-3, 1.0, 1e3]), outputs)
 
 
 def loop_errors(data, sweep_temps, stimuli, folder):
@@ -445,7 +516,7 @@ def mismatch(bench, ports, params):
     deviations = np.stack([fit.deviation(records[0], records[s]) for s in range(1, SAMPLES + 1)])
     return Parameters(params.corner, params.temp, params.loops["ptat"], params.loops["ctat"], params.v_ptat,
                       params.v_ctat, params.error, params.drive, params.resistors, params.iref_load,
-                      params.switch_drop, np.array(MISMATCH_TEMPS), deviations)
+                      params.switch_drop, params.hinges, np.array(MISMATCH_TEMPS), deviations)
 
 
 def mismatch_records(bench, folder, ends, sweep_temps):
@@ -464,6 +535,7 @@ def mismatch_records(bench, folder, ends, sweep_temps):
         record = {step: {name: float(values[s, t]) for name, values in table.items()} for s, step in enumerate(STEPS)}
         for n in (1, 2, 3):
             record[f"r{n}"] = end["top"][n] / record["both"][f"i_r{n}"]
+        record["ptat_master"] = end["ptat_master"]
         record["e_ptat"], record["e_ctat"] = error["ptat"][t], error["ctat"][t]
         records.append(record)
     return records
@@ -595,7 +667,7 @@ def write_sigmas(path, params):
         out = csv.writer(handle)
         out.writerow(["term", "unit", f"sigma_{low:g}c", f"sigma_{high:g}c"])
         for term, (at_low, at_high) in sigma(params).items():
-            unit = "V" if term in ("v_ptat", "v_ctat", "e_ptat", "e_ctat") else "relative"
+            unit = "V" if term in SHIFTS else "PTAT master" if term in HINGE_SHIFTS else "relative"
             out.writerow([term, unit, f"{at_low:.4g}", f"{at_high:.4g}"])
 
 

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .params import BITS, LEGS, TERMS, Leg, Loop
+from .params import BITS, LEGS, OUTPUTS, TERMS, Hinges, Leg, Loop
 
 V_PTAT_AGREEMENT = 1e-4  # V, between runs that differ only in trim code or held drains
 SLOPE_SPREAD = 4  # largest over smallest dV/dln(I) of V_PTAT at one temperature
@@ -40,7 +40,8 @@ def core(ptat_runs, ctat_runs, temps, master, ctat_master, holds, reference):
     ptat_runs maps (code, hold) to the sweep of the PTAT master with the CTAT master off, for
     codes 0, 1, 2 and 4 and holds 0 and 1. ctat_runs maps hold to the sweep of the CTAT master
     with the PTAT master at reference, code 0. Each bit's legs are the difference between its
-    code and code 0, so the bit carries the drop of its own switch.
+    code and code 0, so the bit carries the drop of its own switch. Every run holds the hinge
+    nodes at VDD, so the output legs are linear in the master currents.
     """
     sweep, ctat_sweep = np.asarray(master, dtype=float), np.asarray(ctat_master, dtype=float)
     master, ctat_master = np.sort(sweep), np.sort(ctat_sweep)
@@ -103,6 +104,25 @@ def core(ptat_runs, ctat_runs, temps, master, ctat_master, holds, reference):
     return ptat, ctat, v_ptat, v_ctat, switch_drop
 
 
+def hinges(runs, temps, ratio, holds, ptat, ctat):
+    """Hinge table from the sweeps of scct_core at the operating point.
+
+    runs maps (hold, free) to the sweep of the CTAT master over ratio times ctat, in the order
+    of the sweep, with the PTAT master at ptat and the outputs at their held levels hold 0 or
+    1. free is True with the hinge nodes free and False with them held at VDD, and the
+    difference is the hinge current. ptat and ctat are in rising temperature.
+    """
+    for key in [(hold, free) for hold in (0, 1) for free in (True, False)]:
+        if key not in runs:
+            raise ValueError(f"no hinge run for hold {key[0]} with the hinges {'free' if key[1] else 'held'}")
+    outputs = {}
+    for output in OUTPUTS:
+        current = [nested(runs[h, True], f"i_{output}", ratio, temps)
+                   - nested(runs[h, False], f"i_{output}", ratio, temps) for h in (0, 1)]
+        outputs[output] = Leg(holds[output], current)
+    return Hinges(ptat, ctat, np.sort(ratio), outputs)
+
+
 def resistors(data, temps, drive):
     """R1, R2 and R3 as (rising temps, drive), each from its chain current with its top at drive."""
     drive = np.asarray(drive, dtype=float)
@@ -145,7 +165,9 @@ def terms(record):
 
     record holds the operating points of scct_core with trim at the model's operating point:
     "ptat_code{c}" for c in 0, 1, 2, 4 with the CTAT master off, "both" with both masters
-    running at code 0, the resistors "r1", "r2", "r3", and the loop errors "e_ptat", "e_ctat".
+    running at code 0, each with the hinge nodes held at VDD, "hinges" as "both" with the
+    hinges free, the PTAT master current "ptat_master", the resistors "r1", "r2", "r3", and
+    the loop errors "e_ptat", "e_ctat".
     """
     try:
         ptat = record["ptat_code0"]
@@ -162,6 +184,8 @@ def terms(record):
             "ctat_vref": _log(both["i_vref"] - ptat["i_vref"], "ctat_vref"),
             "ctat_iref": _log(both["i_iref"] - ptat["i_iref"], "ctat_iref"),
         }
+        for output in OUTPUTS:
+            value[f"hinge_{output}"] = (record["hinges"][f"i_{output}"] - both[f"i_{output}"]) / record["ptat_master"]
         for bit in BITS:
             code = record[f"ptat_code{1 << bit}"]
             for output in ("vref", "iref"):

@@ -11,19 +11,24 @@ LEGS = {
     "ctat": ("r", "tail", "vref", "iref"),
 }
 RESISTORS = ("r1", "r2", "r3")
+OUTPUTS = ("vref", "iref")
 
 # MISMATCH TERMS
 # Voltages shift by volts, currents and resistors scale by exp(deviation).
+# Hinge currents shift by the deviation times the PTAT master current, since below its
+# crossing a hinge carries almost nothing to scale.
 SHIFTS = ("v_ptat", "v_ctat", "e_ptat", "e_ctat")
 SCALES = ("ptat_r", "ptat_vref", "ptat_vref_bit0", "ptat_vref_bit1", "ptat_vref_bit2",
           "ptat_iref", "ptat_iref_bit0", "ptat_iref_bit1", "ptat_iref_bit2",
           "ctat_r", "ctat_vref", "ctat_iref", "r1", "r2", "r3")
-TERMS = SHIFTS + SCALES
+HINGE_SHIFTS = ("hinge_vref", "hinge_iref")
+TERMS = SHIFTS + SCALES + HINGE_SHIFTS
 
 # Terms that share devices. The PTAT master sets the feeds of both SCCTs and every PTAT leg
 # at the master current of the block simulations, so those terms move together. Groups hold
-# no device in common and are drawn independently, since a correlation between them in a few
-# block samples is chance and widened the model's spread by about a fifth.
+# no device in common, apart from the master diodes that the hinges mirror, and are drawn
+# independently, since a correlation between them in a few block samples is chance and
+# widened the model's spread by about a fifth.
 GROUPS = (
     ("v_ptat", "v_ctat", "ptat_r", "ptat_vref", "ptat_vref_bit0", "ptat_vref_bit1", "ptat_vref_bit2",
      "ptat_iref", "ptat_iref_bit0", "ptat_iref_bit1", "ptat_iref_bit2"),
@@ -31,6 +36,7 @@ GROUPS = (
     ("e_ptat",),
     ("e_ctat",),
     RESISTORS,
+    HINGE_SHIFTS,
 )
 
 
@@ -55,11 +61,32 @@ class Loop:
         self.legs = legs
 
 
+class Hinges:
+    """Current of the curvature hinges into VREF and IREF near the operating point.
+
+    ptat and ctat are the master currents of the operating point at each temperature. The
+    table runs over ratio, the CTAT master current over ctat with the PTAT master at ptat,
+    and holds each output at two drain voltages, as a Leg does.
+    """
+
+    def __init__(self, ptat, ctat, ratio, outputs):
+        self.ptat = _array(ptat, "hinge ptat", ndim=1)
+        self.ctat = _array(ctat, "hinge ctat", ndim=1)
+        self.ratio = _array(ratio, "hinge ratio", ndim=1)
+        if set(outputs) != set(OUTPUTS):
+            raise ValueError(f"hinge outputs are {sorted(outputs)}, not {sorted(OUTPUTS)}")
+        self.outputs = {name: outputs[name] for name in OUTPUTS}
+        if not ((self.ptat > 0).all() and (self.ctat > 0).all()):
+            raise ValueError("the hinge operating point needs positive master currents")
+        if len(self.ratio) < 3 or not (np.diff(self.ratio) > 0).all() or not self.ratio[0] < 1 < self.ratio[-1]:
+            raise ValueError("the hinge ratios must rise through 1")
+
+
 class Parameters:
     """Every number the model uses, fitted from block simulations at one corner."""
 
     def __init__(self, corner, temp, ptat, ctat, v_ptat, v_ctat, error, drive, resistors, iref_load,
-                 switch_drop, mismatch_temp=None, deviations=None):
+                 switch_drop, hinges, mismatch_temp=None, deviations=None):
         self.corner = str(corner)
         self.temp = _array(temp, "temp", ndim=1)
         self.loops = {"ptat": ptat, "ctat": ctat}
@@ -70,6 +97,9 @@ class Parameters:
         self.resistors = {name: _array(resistors[name], name, ndim=2) for name in RESISTORS}
         self.iref_load = float(iref_load)
         self.switch_drop = _array(switch_drop, "switch_drop", ndim=2)
+        if not isinstance(hinges, Hinges):
+            raise ValueError("the hinge table is missing")
+        self.hinges = hinges
         self.mismatch_temp = None if mismatch_temp is None else _array(mismatch_temp, "mismatch_temp", ndim=1)
         self.deviations = None if deviations is None else _array(deviations, "deviations", ndim=3)
         self._check()
@@ -105,6 +135,12 @@ class Parameters:
                 raise ValueError(f"resistor {name} table is wrong or not positive")
         if self.switch_drop.shape != (k, len(BITS)):
             raise ValueError("the switch drop needs one column per trim bit")
+        hinges = self.hinges
+        if hinges.ptat.shape != (k,) or hinges.ctat.shape != (k,):
+            raise ValueError(f"the hinge operating point needs {k} temperatures")
+        for name, leg in hinges.outputs.items():
+            if leg.current.shape != (2, k, len(hinges.ratio)):
+                raise ValueError(f"hinge table of {name} is {leg.current.shape}, not {(2, k, len(hinges.ratio))}")
         if (self.mismatch_temp is None) != (self.deviations is None):
             raise ValueError("mismatch temperatures and deviations come together")
         if self.deviations is not None:
@@ -127,6 +163,10 @@ class Parameters:
             "error": {loop: self.error[loop].tolist() for loop in LOOPS},
             "drive": self.drive.tolist(), "resistors": {name: self.resistors[name].tolist() for name in RESISTORS},
             "iref_load": self.iref_load, "switch_drop": self.switch_drop.tolist(),
+            "hinges": {"ptat": self.hinges.ptat.tolist(), "ctat": self.hinges.ctat.tolist(),
+                       "ratio": self.hinges.ratio.tolist(),
+                       "outputs": {name: {"drain": leg.drain.tolist(), "current": leg.current.tolist()}
+                                   for name, leg in self.hinges.outputs.items()}},
             "mismatch_temp": None if self.mismatch_temp is None else self.mismatch_temp.tolist(),
             "terms": list(TERMS),
             "deviations": None if self.deviations is None else self.deviations.tolist(),
@@ -142,9 +182,12 @@ class Parameters:
                 entry = data["loops"][name]
                 legs = {leg_name: Leg(leg["drain"], leg["current"]) for leg_name, leg in entry["legs"].items()}
                 loops[name] = Loop(entry["master"], entry["gate"], legs)
+            entry = data["hinges"]
+            hinges = Hinges(entry["ptat"], entry["ctat"], entry["ratio"],
+                            {name: Leg(leg["drain"], leg["current"]) for name, leg in entry["outputs"].items()})
             return cls(data["corner"], data["temp"], loops["ptat"], loops["ctat"], data["v_ptat"], data["v_ctat"],
                        data["error"], data["drive"], data["resistors"], data["iref_load"], data["switch_drop"],
-                       data["mismatch_temp"], data["deviations"])
+                       hinges, data["mismatch_temp"], data["deviations"])
         except (KeyError, TypeError, AttributeError) as error:
             raise ValueError(f"parameters are incomplete: {error!r}") from None
 

@@ -14,8 +14,10 @@ class Reference:
     The PTAT loop forces V_PTAT plus its loop error across R1, so its master current I_p
     is the fixed point of I_r(I_p) = (V_PTAT(I_p) + e_p) / R1. The CTAT loop does the same
     with V_CTAT, which is set by a PTAT unit, across R3. The output legs then give
-    VREF = R2 (a(code) I_r,ptat + b I_r,ctat) and IREF = c(code) I_r,ptat + d I_r,ctat,
-    where every ratio carries the drain voltage of its own legs.
+    VREF = R2 (a(code) I_r,ptat + b I_r,ctat + H_vref) and
+    IREF = c(code) I_r,ptat + d I_r,ctat + H_iref, where every ratio carries the drain
+    voltage of its own legs and H is the current of the curvature hinges, which do not
+    feed back into either loop.
 
     deviations holds one row of mismatch terms per sample, at the two mismatch
     temperatures of the parameters, shape (samples, 2, terms).
@@ -60,6 +62,26 @@ class Reference:
             current = current * np.exp(self.deviation(term, k))
         return current
 
+    def hinge(self, output, k, ptat_master, ctat_master, drain):
+        """Current of the hinges into an output.
+
+        Each hinge carries the excess of a PTAT share over a CTAT share, so its current is
+        the PTAT master current times a function of the ratio of the two masters. The table
+        is read at that ratio, relative to the operating point where it was taken.
+        """
+        hinges = self.params.hinges
+        scale = ptat_master / hinges.ptat[k]
+        ratio = ctat_master / hinges.ctat[k] / scale
+        if ratio.min() < hinges.ratio[0] or ratio.max() > hinges.ratio[-1]:
+            raise ValueError(f"the master current ratio reaches {ratio.min():.4g} to {ratio.max():.4g} of its "
+                             f"operating point at {self.temp[k]:g} C, outside the swept {hinges.ratio[0]:.4g} "
+                             f"to {hinges.ratio[-1]:.4g}")
+        leg = hinges.outputs[output]
+        held = [np.interp(ratio, hinges.ratio, leg.current[h, k]) * scale for h in (0, 1)]
+        low, high = leg.drain
+        current = held[0] + (held[1] - held[0]) * (drain - low) / (high - low)
+        return current + self.deviation(f"hinge_{output}", k) * ptat_master
+
     def v_ptat(self, k, master):
         grid = np.log(self.params.loops["ptat"].master)
         return np.interp(np.log(master), grid, self.params.v_ptat[k]) + self.deviation("v_ptat", k)
@@ -99,6 +121,7 @@ class Reference:
 
     def output_current(self, output, k, code, ptat_master, ctat_master, drain):
         current = self.leg("ptat", output, k, ptat_master, drain) + self.leg("ctat", output, k, ctat_master, drain)
+        current = current + self.hinge(output, k, ptat_master, ctat_master, drain)
         for bit in BITS:
             if code >> bit & 1:
                 current = current + self.leg("ptat", f"{output}_bit{bit}", k, ptat_master, drain)
@@ -146,6 +169,8 @@ class Reference:
             ("VREF", vref, loops["ptat"].legs["vref"].drain),
             ("VREF", vref, loops["ctat"].legs["vref"].drain),
             ("IREF", np.array([self.params.iref_load]), loops["ptat"].legs["iref"].drain),
+            ("VREF", vref, self.params.hinges.outputs["vref"].drain),
+            ("IREF", np.array([self.params.iref_load]), self.params.hinges.outputs["iref"].drain),
             ("R1 drive", point["ptat_r"], self.params.drive),
             ("R3 drive", point["ctat_r"], self.params.drive),
             ("R2 drive", vref, self.params.drive),

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import tc, wrdata  # noqa: E402
 from model import fit  # noqa: E402
-from model.params import LEGS, TERMS, Leg, Loop, Parameters  # noqa: E402
+from model.params import LEGS, TERMS, Hinges, Leg, Loop, Parameters  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
 from model.params import GROUPS  # noqa: E402
 
@@ -44,7 +44,33 @@ def v_ctat(temp):
     return 0.30 - 1e-3 * (temp + 20)
 
 
-def ideal(scale=None, resistors=(R1, R2, R3), error=(0.0, 0.0), log_slope=0.0, conductance=0.0):
+# IDEAL HINGES
+# Each hinge carries max(0, I_P/2 - c I_C) of the PTAT and CTAT units, and its copies add 2, 1
+# and 3 quarters of it into VREF and half of that into IREF. The crossings fall near -11, 25
+# and 59 C of the ideal circuit.
+CROSSINGS = (0.45, 7 / 12, 0.75)
+COPIES = (2 / 4, 1 / 4, 3 / 4)
+RATIO = np.linspace(0.8, 1.2, 41)
+
+
+def hinge_current(ptat_master, ctat_master):
+    return sum(copies * np.maximum(0, ptat_master / 4 - c * ctat_master / 2) for c, copies in zip(CROSSINGS, COPIES))
+
+
+def hinge_table(size=1.0):
+    """Hinges of the ideal circuit about its operating point, and size times that into VREF."""
+    ptat, ctat = v_ptat(TEMP) / R1, v_ctat(TEMP) / R3
+    vref = size * hinge_current(ptat[:, None], ctat[:, None] * RATIO[None, :])
+    outputs = {"vref": Leg(HOLDS["vref"], [vref, vref]), "iref": Leg(HOLDS["iref"], [vref / 2, vref / 2])}
+    return Hinges(ptat, ctat, RATIO, outputs)
+
+
+def no_hinges():
+    outputs = {name: Leg(HOLDS[name], np.zeros((2, len(TEMP), 3))) for name in ("vref", "iref")}
+    return Hinges(np.full(len(TEMP), 0.5e-6), np.full(len(TEMP), 0.5e-6), [1e-3, 1, 1e3], outputs)
+
+
+def ideal(scale=None, resistors=(R1, R2, R3), error=(0.0, 0.0), log_slope=0.0, conductance=0.0, hinges=None):
     """Parameters of the ideal circuit; scale multiplies named legs, conductance is per volt of drain."""
     scale = scale or {}
     loops = {}
@@ -63,7 +89,7 @@ def ideal(scale=None, resistors=(R1, R2, R3), error=(0.0, 0.0), log_slope=0.0, c
         v_ptat(TEMP)[:, None] + shift[None, :], v_ctat(TEMP)[:, None] + 0 * MASTER[None, :],
         {"ptat": np.full(len(TEMP), error[0]), "ctat": np.full(len(TEMP), error[1])},
         drive, {name: np.full((len(TEMP), len(drive)), value) for name, value in zip(("r1", "r2", "r3"), resistors)},
-        0.6, np.zeros((len(TEMP), 3)))
+        0.6, np.zeros((len(TEMP), 3)), hinges or no_hinges())
 
 
 def equation(code, temp=TEMP):
@@ -146,13 +172,83 @@ def test_vref_outside_its_held_drains_raises():
         Reference(ideal(resistors=(R1, 2 * R2, R3))).solve((0,))
 
 
+# HINGES
+
+def test_hinges_add_their_known_current():
+    point = Reference(ideal(hinges=hinge_table())).solve((0, 3))
+    ptat, ctat = v_ptat(TEMP) / R1, v_ctat(TEMP) / R3
+    hinges = hinge_current(ptat, ctat)
+    assert hinges[0] == 0 and hinges[-1] > 0.1 * ptat[-1]
+    for c, code in enumerate((0, 3)):
+        assert np.allclose(point["vref"][0, c], equation(code) + R2 * hinges, rtol=1e-9)
+        iref = (1.75 + code / 12) / 2 * ptat + ctat + hinges / 2
+        assert np.allclose(point["iref"][0, c], iref, rtol=1e-9)
+
+
+def test_hinges_follow_the_ratio_of_the_master_currents():
+    # A larger R3 takes the CTAT master away from the point where the table was taken.
+    point = Reference(ideal(resistors=(R1, R2, 1.05 * R3), hinges=hinge_table())).solve((0,))
+    ptat, ctat = v_ptat(TEMP) / R1, v_ctat(TEMP) / (1.05 * R3)
+    expected = equation(0) - R2 * 2 * v_ctat(TEMP) * (1 / R3 - 1 / (1.05 * R3)) + R2 * hinge_current(ptat, ctat)
+    assert np.allclose(point["vref"][0, 0], expected, rtol=0, atol=2e-6)
+
+
+def test_factor_two_in_the_hinge_table_shows():
+    single = Reference(ideal(hinges=hinge_table())).solve((0,))["vref"][0, 0]
+    double = Reference(ideal(hinges=hinge_table(2))).solve((0,))["vref"][0, 0]
+    hinges = R2 * hinge_current(v_ptat(TEMP) / R1, v_ctat(TEMP) / R3)
+    assert np.allclose(double - single, hinges, rtol=1e-9, atol=1e-12)
+    assert (double - single)[-1] > 5e-3
+
+
+def test_ratio_outside_the_hinge_sweep_raises():
+    with pytest.raises(ValueError, match="master current ratio"):
+        Reference(ideal(resistors=(R1, R2, 1.3 * R3), hinges=hinge_table())).solve((0,))
+
+
+def test_hinge_table_from_free_and_held_sweeps():
+    ratio = np.linspace(1.1, 0.9, 5)
+    held = {"v-sweep": np.tile(ratio, len(TEMP)), "i_vref": np.full(5 * len(TEMP), 2e-6),
+            "i_iref": np.full(5 * len(TEMP), 1e-6)}
+    free = {**held, "i_vref": held["i_vref"] + 1e-8 * np.tile(ratio, len(TEMP)), "i_iref": held["i_iref"] + 2e-9}
+    runs = {(h, state): free if state else held for h in (0, 1) for state in (True, False)}
+    holds = {"vref": np.array(HOLDS["vref"]), "iref": np.array(HOLDS["iref"])}
+    ones = np.ones(len(TEMP))
+    hinges = fit.hinges(runs, TEMP, ratio, holds, 0.5e-6 * ones, 0.4e-6 * ones)
+    assert hinges.ratio.tolist() == sorted(ratio)
+    assert np.allclose(hinges.outputs["vref"].current[1, 3], 1e-8 * np.sort(ratio), rtol=1e-9)
+    assert np.allclose(hinges.outputs["iref"].current, 2e-9, rtol=1e-9)
+    del runs[1, False]
+    with pytest.raises(ValueError, match="hold 1 with the hinges held"):
+        fit.hinges(runs, TEMP, ratio, holds, 0.5e-6 * ones, 0.4e-6 * ones)
+
+
+@pytest.mark.parametrize("change", ["drop", "output", "shape", "ratio", "nan"])
+def test_garbled_hinge_table_raises(tmp_path, change):
+    data = ideal(hinges=hinge_table()).to_dict()
+    hinges = data["hinges"]
+    if change == "drop":
+        del data["hinges"]
+    elif change == "output":
+        del hinges["outputs"]["iref"]
+    elif change == "shape":
+        hinges["outputs"]["vref"]["current"][0] = hinges["outputs"]["vref"]["current"][0][:-1]
+    elif change == "ratio":
+        hinges["ratio"] = hinges["ratio"][::-1]
+    else:
+        hinges["ctat"][2] = float("nan")
+    (tmp_path / "params.json").write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Parameters.load(tmp_path / "params.json")
+
+
 # MISMATCH
 
 def with_mismatch(params, deviations):
     deviations = np.concatenate([deviations, deviations]) if len(deviations) == 1 else deviations
     return Parameters(params.corner, params.temp, params.loops["ptat"], params.loops["ctat"], params.v_ptat,
                       params.v_ctat, params.error, params.drive, params.resistors, params.iref_load,
-                      params.switch_drop, np.array([-20.0, 100.0]), deviations)
+                      params.switch_drop, params.hinges, np.array([-20.0, 100.0]), deviations)
 
 
 def test_deviation_is_linear_between_the_mismatch_temperatures():
@@ -186,20 +282,23 @@ def test_draw_keeps_the_covariance_of_the_block_samples():
 
 
 def test_deviation_of_a_block_sample():
-    def record(scale, shift):
+    def record(scale, shift, hinge=0.0):
         ptat = {"v_ptat": 0.2 + shift, "v_ctat": 0.3, "i_r": 1e-6 * scale, "i_vref": 2e-6, "i_iref": 1e-6}
         codes = {f"ptat_code{1 << bit}": {**ptat, "i_vref": 2e-6 + 1e-7 * (1 << bit),
                                             "i_iref": 1e-6 + 5e-8 * (1 << bit)} for bit in range(3)}
         both = {**ptat, "i_vref": 4e-6, "i_iref": 2e-6, "i_ctat_r": 1e-6}
-        return {"ptat_code0": ptat, **codes, "both": both, "r1": 3e5, "r2": 2e5, "r3": 5e5,
-                "e_ptat": 1e-4, "e_ctat": 0.0}
+        hinges = {**both, "i_vref": 4.05e-6 + hinge, "i_iref": 2.025e-6}
+        return {"ptat_code0": ptat, **codes, "both": both, "hinges": hinges, "ptat_master": 0.5e-6,
+                "r1": 3e5, "r2": 2e5, "r3": 5e5, "e_ptat": 1e-4, "e_ctat": 0.0}
 
     base = [record(1, 0), record(1, 0)]
-    sample = [record(1.01, 1e-3), record(1.02, -1e-3)]
+    sample = [record(1.01, 1e-3), record(1.02, -1e-3, 1e-9)]
     deviation = fit.deviation(base, sample)
     assert deviation[:, TERMS.index("ptat_r")] == pytest.approx(np.log([1.01, 1.02]))
     assert deviation[:, TERMS.index("v_ptat")] == pytest.approx([1e-3, -1e-3])
     assert not deviation[:, TERMS.index("ctat_vref")].any()
+    assert deviation[:, TERMS.index("hinge_vref")] == pytest.approx([0, 2e-3], abs=1e-12)
+    assert not deviation[:, TERMS.index("hinge_iref")].any()
 
 
 def test_block_sample_without_a_point_raises():
