@@ -40,8 +40,8 @@ OTA_SWEEP = (-0.012, 0.012, 0.0004)  # V, inverting input against the other
 IREF_LOAD = 0.6  # V
 HINGES = ("hinge1", "hinge2", "hinge3")  # diode nodes of the curvature hinges inside scct_core
 RATIO = (1.2, 0.8, -0.01)  # CTAT master over its operating point, in the hinge sweep
-# Held hinge nodes sit this conductance away from VDD, which leaves a few microvolts across
-# the hinge diode.
+# A held hinge node is tied to VDD through this conductance. The sink current then leaves a
+# few microvolts across the hinge diode, which keeps it and its copies off.
 HINGE_HOLD = 1e-2  # S
 # A relative tolerance below 1e-4 sent the PSP devices into gmin and source stepping at most
 # points and left some on a wrong solution, so the absolute tolerances are tightened instead.
@@ -94,6 +94,16 @@ def subckt_ports(text, cell):
                 ports += more[1:].split()
             return [port for port in ports if "=" not in port]
     raise Failure(f"the netlist has no subcircuit {cell}")
+
+
+def check_hinges(text):
+    """Every hinge node must be a net of scct_core, since a held node that the netlist lacks
+    would be a new, unconnected node and hold nothing."""
+    body = re.search(r"(?ims)^\.subckt\s+scct_core\b(.*?)^\.ends", text)
+    nets = set(body.group(1).lower().split()) if body else set()
+    missing = [node for node in HINGES if node not in nets]
+    if missing:
+        raise Failure(f"scct_core has no hinge node {', '.join(missing)}")
 
 
 def instance(name, cell, ports, nets):
@@ -605,6 +615,7 @@ def main():
         bench = Bench(os.environ["SIGNOFF_CORNER"], folder, header, netlist, float(os.environ["SIGNOFF_VDD"]))
         text = netlist.read_text()
         ports = {cell: subckt_ports(text, cell) for cell in ("scct_core", "trim", "res_bank", "ota", "enable", "startup")}
+        check_hinges(text)
 
         params = mismatch(bench, ports, characterise(bench, ports))
         params.save(folder / "model_params.json")

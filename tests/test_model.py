@@ -446,6 +446,13 @@ def test_a_new_core_port_must_be_connected():
         bench.instance("xcore", "scct_core", ports, bench.CORE_NETS)
 
 
+def test_hinge_nodes_must_be_in_the_core():
+    core = ".subckt scct_core VDD VSS\nxmh1d0 hinge1 hinge1 VDD VDD sg13_lv_pmos\nxmh2d0 hinge2 hinge2 VDD VDD sg13_lv_pmos\n"
+    bench.check_hinges(core + "xmh3d0 hinge3 hinge3 VDD VDD sg13_lv_pmos\n.ends\n")
+    with pytest.raises(bench.Failure, match="hinge3"):
+        bench.check_hinges(core + ".ends\n.subckt other a\nr1 hinge3 a 1k\n.ends\n")
+
+
 def test_mismatch_header_swaps_every_corner_section(tmp_path):
     library = tmp_path / "cornerMOSlv.lib"
     library.write_text(".LIB mos_ss\n.ENDL mos_ss\n.LIB mos_ss_mismatch\n.ENDL mos_ss_mismatch\n")
