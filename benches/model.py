@@ -32,7 +32,7 @@ HOLDS = {  # V, each held leg node at two levels that bracket its operating rang
     "ctat_r": (0.12, 0.45),
     "ptat_tail": (0.30, 0.80),
     "ctat_tail": (0.30, 0.80),
-    "vref": (0.38, 0.62),
+    "vref": (0.34, 0.62),
     "iref": (0.55, 0.65),
 }
 DRIVE = (0.05, 0.75, 0.025)  # V, resistor tops
