@@ -182,17 +182,21 @@ xmcie_7 IREF ctat_mg cie_7 VDD sg13_lv_pmos w=2u l=8u
 
 * HINGE SINK BIAS
 * Narrow, long NMOS, so that the sinks leak little with EN low, when the hinge diodes
-* would copy that leakage into VREF and IREF. With 2u/8u sinks the power-down current
-* at ff, 1.32 V and 100 C rose from 65.9 to 124 nA, with 0.3u/10u to 80 nA. The sink
-* drains follow VDD, which moves the best code at fs from 5 at 1.0 V to 4 at 1.32 V.
-xmhf hinge_bias ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+* would copy that leakage into VREF and IREF (2u/8u sinks raised the power-down current at
+* ff, 1.32 V and 100 C from 65.9 to 124 nA). The sinks are cascoded from a second diode
+* pair, because a sink drain that followed VDD gave 9.3 mV/V of line regulation at fast_hot
+* and moved the best code at fs by one between 1.0 and 1.32 V.
+xmhf hinge_cascode ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
+xnhc0 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=0.3u l=10u
+xnhc1 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=0.3u l=10u
 xnhd0 hinge_bias hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xnhd1 hinge_bias hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 
 * HINGE 1
 * CTAT strings of four and five (0.45 unit), the coldest crossing.
 * Diode of four units, two units into VREF and one into IREF.
-xnhs1 hinge1 hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
+xnhk1 hinge1 hinge_cascode hinge1_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhs1 hinge1_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh1a_0 h1a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh1a_1 h1a_2 ctat_mg h1a_1 VDD sg13_lv_pmos w=2u l=8u
 xmh1a_2 h1a_3 ctat_mg h1a_2 VDD sg13_lv_pmos w=2u l=8u
@@ -213,7 +217,8 @@ xmh1i0 IREF hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
 * HINGE 2
 * CTAT strings of three and four (0.583 unit), the middle crossing.
 * Diode of four units, one unit into VREF and a string of two into IREF.
-xnhs2 hinge2 hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
+xnhk2 hinge2 hinge_cascode hinge2_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhs2 hinge2_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh2a_0 h2a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh2a_1 h2a_2 ctat_mg h2a_1 VDD sg13_lv_pmos w=2u l=8u
 xmh2a_2 hinge2 ctat_mg h2a_2 VDD sg13_lv_pmos w=2u l=8u
@@ -232,7 +237,8 @@ xmh2i0_1 IREF hinge2 h2i0_1 VDD sg13_lv_pmos w=2u l=8u
 * HINGE 3
 * CTAT strings of two and four (0.75 unit), the hottest crossing.
 * Diode of four units, three units into VREF, and one unit and a string of two into IREF.
-xnhs3 hinge3 hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
+xnhk3 hinge3 hinge_cascode hinge3_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhs3 hinge3_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh3a_0 h3a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh3a_1 hinge3 ctat_mg h3a_1 VDD sg13_lv_pmos w=2u l=8u
 xmh3b_0 h3b_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
