@@ -27,60 +27,92 @@ add("nfb", FOLLOWER, "VDD", "ptat_db", "ptat_gb")
 add("pc1", ("pmos", 2.0, 1.0, 1), "ctat_v", "VSS", "ctat_top")
 add("pc2", ("pmos", 40.0, 1.0, 4), "VSS", "VSS", "ctat_v")
 
-# MIRROR UNITS by drain net; the second letter picks the master (p: ptat_mg, c: ctat_mg)
+# HINGE BIAS AND SINKS
+HINGE_SINK = ("nmos", 0.3, 10.0, 1)
+add("nhd0", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
+add("nhd1", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
+for k in (1, 2, 3):
+    add(f"nhs{k}", HINGE_SINK, f"hinge{k}", "hinge_bias", "VSS")
+
+# MIRROR UNITS by drain net
+# The second letter picks the gate: c for ctat_mg, h and a digit for that hinge node,
+# anything else for ptat_mg (mhf is the PTAT feed of the hinge bias).
 MIRROR = {
     "ptat_mg": "mpm0 mpm1", "ptat_r": "mpr0 mpr1", "ptat_tail": "mpt0",
-    "ptat_da": "mpa", "ptat_db": "mpb", "ctat_top": "mpc",
-    "VREF": "mpv0 mpv1 mpv2 mcv0 mcv1 mcv2 mcv3", "IREF": "mpi0 mci0 mci1",
+    "ptat_da": "mpa", "ptat_db": "mpb", "ctat_top": "mpc", "hinge_bias": "mhf",
+    "VREF": "mpv0 mpv1 mcv0 mcv1 mcv2 mcv3 mh1v0 mh1v1 mh2v0 mh3v0 mh3v1 mh3v2",
+    "IREF": "mpi0 mci0 mci1 mh1i0 mh3i0",
     "ctat_mg": "mcm0 mcm1", "ctat_r": "mcr0 mcr1", "ctat_tail": "mct0",
+    "hinge1": "mh1d0 mh1d1 mh1d2 mh1d3", "hinge2": "mh2d0 mh2d1 mh2d2 mh2d3",
+    "hinge3": "mh3d0 mh3d1 mh3d2 mh3d3",
 }
+
+
+def master(name):
+    if name[1] == "h" and name[2].isdigit():
+        return "hinge" + name[2]
+    return "ctat_mg" if name[1] == "c" else "ptat_mg"
+
+
 for drain, names in MIRROR.items():
     for name in names.split():
-        add(name, UNIT, drain, "ctat_mg" if name[1] == "c" else "ptat_mg", "VDD")
+        add(name, UNIT, drain, master(name), "VDD")
 
-# SERIES STRINGS: units, first source, last drain
+# SERIES STRINGS: units, gate, first source, last drain
 STRINGS = {
-    "mpvh": (2, "VDD", "VREF"), "mpih": (2, "VDD", "IREF"), "mpiq": (4, "VDD", "IREF"),
-    "mvt0": (6, "ts0", "VREF"), "mvt1": (3, "ts1", "VREF"),
-    "mvt2a": (3, "ts2", "VREF"), "mvt2b": (3, "ts2", "VREF"),
-    "mit0": (12, "ts0", "IREF"), "mit1": (6, "ts1", "IREF"), "mit2": (3, "ts2", "IREF"),
+    "mpvh": (2, "ptat_mg", "VDD", "VREF"), "mpvq": (4, "ptat_mg", "VDD", "VREF"),
+    "mpiq": (4, "ptat_mg", "VDD", "IREF"), "mpie": (8, "ptat_mg", "VDD", "IREF"),
+    "mvt0": (4, "ptat_mg", "ts0", "VREF"), "mvt1": (2, "ptat_mg", "ts1", "VREF"),
+    "mvt2": (1, "ptat_mg", "ts2", "VREF"),
+    "mit0": (8, "ptat_mg", "ts0", "IREF"), "mit1": (4, "ptat_mg", "ts1", "IREF"),
+    "mit2": (2, "ptat_mg", "ts2", "IREF"),
+    "mcvq": (4, "ctat_mg", "VDD", "VREF"), "mcie": (8, "ctat_mg", "VDD", "IREF"),
+    "mh1a": (4, "ctat_mg", "VDD", "hinge1"), "mh1b": (5, "ctat_mg", "VDD", "hinge1"),
+    "mh2a": (3, "ctat_mg", "VDD", "hinge2"), "mh2b": (4, "ctat_mg", "VDD", "hinge2"),
+    "mh3a": (2, "ctat_mg", "VDD", "hinge3"), "mh3b": (4, "ctat_mg", "VDD", "hinge3"),
+    "mh2i0": (2, "hinge2", "VDD", "IREF"), "mh3i1": (2, "hinge3", "VDD", "IREF"),
 }
 INNER = set()
-for string, (count, first, last) in STRINGS.items():
+for string, (count, gate, first, last) in STRINGS.items():
     nodes = [first] + [f"{string[1:]}_{k}" for k in range(1, count)] + [last]
     INNER.update(nodes[1:-1])
     for k in range(count):
-        add(f"{string}_{k}", UNIT, nodes[k + 1], "ptat_mg", nodes[k])
+        add(f"{string}_{k}", UNIT, nodes[k + 1], gate, nodes[k])
 
 PORTS = ["VDD", "VSS", "ptat_mg", "ctat_mg", "ptat_v", "ctat_v", "ptat_r", "ctat_r",
          "ptat_tail", "ctat_tail", "VREF", "IREF", "ts0", "ts1", "ts2"]
 
-# MIRROR ARRAY, 14 columns
-# Point-symmetric about its centre: paired units sit opposite each other, the odd unit
-# of mpv sits next to the centre, mvt2a faces mvt2b, and every other string is centred on
-# its row. Dummies (D) line the edges.
+# MIRROR ARRAY, 18 columns
+# The two middle rows hold the master-gate units, point-symmetric about the centre: paired
+# units sit opposite each other, and the hinge bias feed mhf faces a dummy next to the
+# centre. The strings mpvq and mpiq close these rows at opposite ends. Each hinge has a row
+# of its own, with its two CTAT strings side by side and its diode units interleaved with
+# their copies. Dummies (D) line the edges.
 # Well ties go in at fixed columns, at most three units apart, for the 20 um reach of LU.a.
 # A string runs across a tie on its Metal2 jumpers.
 ARRAY = [
-    "D D D D D D D D D D D D D D",
-    "D mit0 D",
-    "D mvt2a mvt0 mit2 D",
-    "D mcr0 mpt0 mcv0 mpr0 mpm0 mpa mpv2 mcm0 mci0 mpv0 mpc mcv2 D",
-    "D mcv3 mpi0 mpv1 mci1 mcm1 D mpb mpm1 mpr1 mcv1 mct0 mcr1 D",
-    "D mvt1 mit1 mvt2b D",
-    "D D D mpvh mpiq mpih D D D",
-    "D D D D D D D D D D D D D D",
+    "D D D D D D D D D D D D D D D D D D",
+    "D mh1a mh1b mh1v0 mh1d0 mh1d1 mh1i0 mh1d2 mh1d3 mh1v1 D",
+    "D D mh2a mh2b mh2d0 mh2d1 mh2v0 mh2i0 mh2d2 mh2d3 D D",
+    "D mvt0 mit0 mcvq D",
+    "D mcr0 mpt0 mcv0 mpr0 mpm0 mpa mhf mcm0 mci0 mpv0 mpc mcv2 mpvq D",
+    "D mpiq mcv3 mpi0 mpv1 mci1 mcm1 D mpb mpm1 mpr1 mcv1 mct0 mcr1 D",
+    "D mpie mcie D",
+    "D D D mvt1 mit1 mvt2 mit2 mpvh D D D D",
+    "D mh3a mh3b mh3v0 mh3d0 mh3v1 mh3d1 mh3i1 mh3d2 mh3i0 mh3d3 mh3v2 D",
+    "D D D D D D D D D D D D D D D D D D",
 ]
-TIE_COLUMNS = (0, 3, 6, 8, 11, 14)
+TIE_COLUMNS = (0, 3, 6, 9, 12, 15, 18)
 
 # NMOS ROWS
 # The upper units of the two SCCT pairs run ABBA along the first row and BAAB along the
 # last, and the lower pair sits side by side in the middle row. P is a substrate tie, at
 # most two stack units apart for LU.b, and T ties the PMOS SCCT well, which ends at the bar.
+# The hinge bias diodes and sinks fill the right ends of the rows, beyond the stack.
 NMOS = [
-    ("nmos", "P na2_0 nb2_0 P nb2_1 na2_1 P na2_2 nb2_2 P nb2_3 na2_3 P"),
-    ("scct", "T pc2 pc1 T | P na2_4 nb2_4 P nla P na1 nb1 P nlb nfa nfb P nb2_5 na2_5 P"),
-    ("nmos", "P nb2_6 na2_6 P na2_7 nb2_7 P nb2_8 na2_8 P na2_9 nb2_9 P"),
+    ("nmos", "P na2_0 nb2_0 P nb2_1 na2_1 P na2_2 nb2_2 P nb2_3 na2_3 P nhs1 nhd0 P"),
+    ("scct", "T pc2 pc1 T | P na2_4 nb2_4 P nla P na1 nb1 P nlb nfa nfb P nb2_5 na2_5 P nhs2 P"),
+    ("nmos", "P nb2_6 na2_6 P na2_7 nb2_7 P nb2_8 na2_8 P na2_9 nb2_9 P nhd1 nhs3 P"),
 ]
 WELLS = {"mirror": "VDD", "scct": "ctat_top", "nmos": None}
 
@@ -107,6 +139,7 @@ ROWS = [("mirror", array_row(line)) for line in ARRAY] + NMOS
 GAP = 1.0         # between devices in a row
 PITCH = 0.6       # Metal2 bus pitch
 WIRE = 0.3        # Metal1 and Metal2 width
+SPINE = 0.6       # Metal1 spine pitch
 WELL_GAP = 3.0    # between groups
 SHORT = 0.6       # gate length below which the source stub turns down, clear of the gate pad
 
@@ -152,7 +185,8 @@ def place(kind, w, l, fingers, x, y0):
 
 # DRAW ROWS
 # Every terminal gets a straight Metal1 stub: source and gate up to the buses above the
-# row, drain down to the buses below. Buses are Metal2 and run right to one Metal1 spine
+# row, drain down to the buses below. A dummy takes its drain up with its source, so that
+# no row needs a VDD bus below it. Buses are Metal2 and run right to one Metal1 spine
 # per net. The inner nodes of a string join their neighbours on Metal2 across the row.
 buses = {}        # (row, side, net) -> [y, x of each via]
 inner = {}        # string node -> [(x, y)]
@@ -175,7 +209,7 @@ for row_index, (group, line) in enumerate(ROWS):
     devices = [i for i in items if len(i) > 1]
     height = max(pcell(*i[:4])[1].top for i in devices)
     up = {i[5] for i in devices} | {i[6] for i in devices if i[2] >= SHORT}
-    down = {i[4] for i in devices} | {i[6] for i in devices if i[2] < SHORT}
+    down = {i[4] for i in devices if i[4] != i[6]} | {i[6] for i in devices if i[2] < SHORT}
     up |= {well for t in tokens if t == "T"} | {"VSS" for t in tokens if t == "P"}
     up, down = sorted(up - INNER), sorted(down - INNER)
 
@@ -227,12 +261,11 @@ for row_index, (group, line) in enumerate(ROWS):
 
         stubs = [(gate, xg, a_top + 0.27, "up")]
         for k, xt in enumerate(stripes):
-            if k % 2:
-                stubs.append((drain, xt, y0 + 0.25, "down"))
-            elif l >= SHORT:
-                stubs.append((source, xt, a_top - 0.25, "up"))
+            net = drain if k % 2 else source
+            if (k % 2 and drain != source) or l < SHORT:
+                stubs.append((net, xt, y0 + 0.25, "down"))
             else:
-                stubs.append((source, xt, y0 + 0.25, "down"))
+                stubs.append((net, xt, a_top - 0.25, "up"))
         for net, xt, y_from, side in stubs:
             if net in INNER:
                 inner.setdefault(net, []).append((xt, y0 + act.height() / 2))
@@ -295,7 +328,7 @@ for net, x0 in CAPS:
 nets = sorted({key[2] for key in buses}, key=lambda n: (n not in PORTS, n.lower()))
 x_spine0 = right_edge + 3.0
 for k, net in enumerate(nets):
-    xs = x_spine0 + k * 1.0
+    xs = x_spine0 + k * SPINE
     ys = [b[0] for key, b in buses.items() if key[2] == net]
     for key, (y, xlist) in buses.items():
         if key[2] != net:
