@@ -31,15 +31,18 @@ add("pc2", ("pmos", 40.0, 1.0, 4), "VSS", "VSS", "ctat_v")
 HINGE_SINK = ("nmos", 0.3, 10.0, 1)
 add("nhd0", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
 add("nhd1", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
+add("nhc0", HINGE_SINK, "hinge_cascode", "hinge_cascode", "hinge_bias")
+add("nhc1", HINGE_SINK, "hinge_cascode", "hinge_cascode", "hinge_bias")
 for k in (1, 2, 3):
-    add(f"nhs{k}", HINGE_SINK, f"hinge{k}", "hinge_bias", "VSS")
+    add(f"nhk{k}", HINGE_SINK, f"hinge{k}", "hinge_cascode", f"hinge{k}_sink")
+    add(f"nhs{k}", HINGE_SINK, f"hinge{k}_sink", "hinge_bias", "VSS")
 
 # MIRROR UNITS by drain net
 # The second letter picks the gate: c for ctat_mg, h and a digit for that hinge node,
-# anything else for ptat_mg (mhf is the PTAT feed of the hinge bias).
+# anything else for ptat_mg (mhf is the PTAT feed of the hinge bias stack).
 MIRROR = {
     "ptat_mg": "mpm0 mpm1", "ptat_r": "mpr0 mpr1", "ptat_tail": "mpt0",
-    "ptat_da": "mpa", "ptat_db": "mpb", "ctat_top": "mpc", "hinge_bias": "mhf",
+    "ptat_da": "mpa", "ptat_db": "mpb", "ctat_top": "mpc", "hinge_cascode": "mhf",
     "VREF": "mpv0 mpv1 mcv0 mcv1 mcv2 mcv3 mh1v0 mh1v1 mh2v0 mh3v0 mh3v1 mh3v2",
     "IREF": "mpi0 mci0 mci1 mh1i0 mh3i0",
     "ctat_mg": "mcm0 mcm1", "ctat_r": "mcr0 mcr1", "ctat_tail": "mct0",
@@ -108,11 +111,13 @@ TIE_COLUMNS = (0, 3, 6, 9, 12, 15, 18)
 # The upper units of the two SCCT pairs run ABBA along the first row and BAAB along the
 # last, and the lower pair sits side by side in the middle row. P is a substrate tie, at
 # most two stack units apart for LU.b, and T ties the PMOS SCCT well, which ends at the bar.
-# The hinge bias diodes and sinks fill the right ends of the rows, beyond the stack.
+# The hinge bias and cascode diodes and the cascoded sinks take a fourth row, the diode
+# pairs at its ends and each sink beside its cascode.
 NMOS = [
-    ("nmos", "P na2_0 nb2_0 P nb2_1 na2_1 P na2_2 nb2_2 P nb2_3 na2_3 P nhs1 nhd0 P"),
-    ("scct", "T pc2 pc1 T | P na2_4 nb2_4 P nla P na1 nb1 P nlb nfa nfb P nb2_5 na2_5 P nhs2 P"),
-    ("nmos", "P nb2_6 na2_6 P na2_7 nb2_7 P nb2_8 na2_8 P na2_9 nb2_9 P nhd1 nhs3 P"),
+    ("nmos", "P na2_0 nb2_0 P nb2_1 na2_1 P na2_2 nb2_2 P nb2_3 na2_3 P"),
+    ("scct", "T pc2 pc1 T | P na2_4 nb2_4 P nla P na1 nb1 P nlb nfa nfb P nb2_5 na2_5 P"),
+    ("nmos", "P nb2_6 na2_6 P na2_7 nb2_7 P nb2_8 na2_8 P na2_9 nb2_9 P"),
+    ("nmos", "P nhd0 nhc0 P nhs1 nhk1 nhs2 P nhk2 nhs3 nhk3 P nhc1 nhd1 P"),
 ]
 WELLS = {"mirror": "VDD", "scct": "ctat_top", "nmos": None}
 
@@ -139,7 +144,7 @@ ROWS = [("mirror", array_row(line)) for line in ARRAY] + NMOS
 GAP = 1.0         # between devices in a row
 PITCH = 0.6       # Metal2 bus pitch
 WIRE = 0.3        # Metal1 and Metal2 width
-SPINE = 0.6       # Metal1 spine pitch
+SPINE = 0.5       # Metal1 spine pitch, 0.3 um lines below the wide-metal rules
 WELL_GAP = 3.0    # between groups
 SHORT = 0.6       # gate length below which the source stub turns down, clear of the gate pad
 
