@@ -4,11 +4,14 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import tc, wrdata
 
 CODES = range(8)
+GRID = np.arange(100, -25, -5, dtype=float)  # C, every code's sweep in the deck's order
 VREF_RUNNING = (0.3, 0.7)  # V
 IREF_RUNNING = (0.3, 3.0)  # uA
 # A code whose VREF or IREF leaves its running window anywhere in the sweep has not
@@ -43,6 +46,10 @@ def main():
             path = folder / f"tempco_code{code}.dat"
             data = wrdata.read(path, need=("vref", "iref"))
             temp = next(iter(data.values()))
+            # A sweep that stopped early, or any other grid, gives a TC over another range.
+            if len(temp) != len(GRID) or not np.allclose(temp, GRID, rtol=0, atol=1e-6):
+                raise ValueError(f"{path.name} holds {len(temp)} points from {temp[0]:g} to {temp[-1]:g} C, "
+                                 f"not the deck's {len(GRID)} from {GRID[0]:g} to {GRID[-1]:g} C in 5 C steps")
             if not (tc.inside(data["vref"], *VREF_RUNNING) and tc.inside(data["iref"], *IREF_RUNNING)):
                 dead.append(code)
                 vref_tc[code] = iref_tc[code] = DEAD_TC

@@ -9,22 +9,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import settle, wrdata
 
+STOPS = {"wakeup": 140e-6, "power_on": 250e-6}  # s, the end of each deck's transient
 FAILED_US = 1000  # stands for no start-up; far above the 50 us limit
 TAIL = 0.02  # share of the record that gives the final value
+VREF_OFF = 0.05  # V; VREF must stay below this until EN rises, or the record shows no wake-up
 
 
-def main():
+def main(argv):
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] not in STOPS):
+        print(f"usage: wakeup_post.py [{' | '.join(STOPS)}]", file=sys.stderr)
+        return 2
+    stop = STOPS[argv[1] if len(argv) == 2 else "wakeup"]
     path = Path(os.environ["SIGNOFF_DIR"]) / "wakeup.dat"
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         data = wrdata.read(path, need=("en", "vref"))
         time = next(iter(data.values()))
+        # A record cut short takes its final value from a VREF that is still settling.
+        if not np.isclose(time[-1], stop, rtol=1e-6, atol=0):
+            raise ValueError(f"the record ends at {time[-1] * 1e6:g} us, not at the deck's stop of {stop * 1e6:g} us")
         enable = settle.crossing_time(time, data["en"], vdd / 2, rising=True)
+        vref = data["vref"]
+        before = vref[time <= enable]
+        if np.abs(before).max() >= VREF_OFF:
+            raise ValueError(f"VREF reaches {np.abs(before).max():.3g} V before EN rises at {enable * 1e6:g} us")
     except ValueError as error:
         print(f"wakeup_post: {error}", file=sys.stderr)
         return 1
 
-    vref = data["vref"]
     tail = time >= time[-1] - TAIL * (time[-1] - time[0])
     final = float(np.mean(vref[tail]))
     if not 0.3 < final < 0.7:
@@ -44,4 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

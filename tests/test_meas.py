@@ -547,21 +547,97 @@ def test_tempco_post_fails_on_bad_file(tmp_path, damage):
     assert figures == {}
 
 
-def write_wakeup(folder, level=0.5, names=("en", "vref")):
+# Code 4 of the nominal run at slow_cold: 105.6 ppm/C from -20 to 100 C, and 43.9 ppm/C if the sweep
+# had stopped at 20 C.
+SLOW_COLD_CODE4 = CASES / "tempco_slow_cold_code4.dat"
+
+
+def write_slow_cold(folder, change=None, codes=range(8)):
+    data = wrdata.read(SLOW_COLD_CODE4)
+    for code in range(8):
+        columns = dict(data)
+        if code in codes and change:
+            columns = change(columns)
+        write_wrdata(folder / f"tempco_code{code}.dat", columns)
+
+
+def cut_at_20_c(columns):
+    kept = columns["temp-sweep"] >= 20
+    return {name: values[kept] for name, values in columns.items()}
+
+
+def test_tempco_post_reads_the_whole_slow_cold_sweep(tmp_path):
+    write_slow_cold(tmp_path)
+    done, figures = run_script("tempco_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["vref_tc_ppm"] == pytest.approx(105.6, abs=0.05)
+    assert figures["running"] == 1
+
+
+@pytest.mark.parametrize("codes", [[4], range(8)])
+def test_tempco_post_fails_a_sweep_cut_at_20_c(tmp_path, codes):
+    write_slow_cold(tmp_path, cut_at_20_c, codes)
+    done, figures = run_script("tempco_post.py", tmp_path)
+    assert done.returncode == 1
+    assert "17 points from 100 to 20 C" in done.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("grid", ["4 C steps", "shifted", "point missing", "point repeated", "rising"])
+def test_tempco_post_fails_a_sweep_off_the_deck_grid(tmp_path, grid):
+    def change(columns):
+        temp = columns["temp-sweep"].copy()
+        if grid == "4 C steps":
+            temp = np.linspace(100, 4, 25)
+        elif grid == "shifted":
+            temp = temp + 1
+        elif grid == "point missing":
+            return {name: np.delete(values, 12) for name, values in columns.items()}
+        elif grid == "point repeated":
+            temp[12] = temp[11]
+        else:
+            return {name: values[::-1] for name, values in columns.items()}
+        return columns | {"temp-sweep": temp}
+
+    write_slow_cold(tmp_path, change, [6])
+    done, figures = run_script("tempco_post.py", tmp_path)
+    assert done.returncode == 1
+    assert "tempco_code6.dat" in done.stderr
+    assert figures == {}
+
+
+def write_wakeup(folder, level=0.5, names=("en", "vref"), stop=140e-6, early=0.0):
+    """A wake-up record: EN rises at 20 us as in the deck, and VREF follows 0.5 us later with a 2 us
+    time constant. early is VREF before EN rises."""
     tau = 2e-6
-    time = np.linspace(0, 200e-6, 4001)
-    en = np.clip((time - 5e-6) / 10e-6, 0, 1) * 1.2
-    vref = level * (1 - np.exp(-np.clip(time - 10e-6, 0, None) / tau))
+    time = np.linspace(0, stop, int(round(stop / 20e-9)) + 1)
+    en = np.clip((time - 20e-6) / 0.1e-6, 0, 1) * 1.2
+    vref = np.where(time < 20.5e-6, early, level * (1 - np.exp(-np.clip(time - 20.5e-6, 0, None) / tau)))
     write_wrdata(folder / "wakeup.dat", {"time": time, names[0]: en, names[1]: vref})
     return tau
+
+
+def expected_settling(tau):
+    """From EN at half the supply (20.05 us) to VREF within 1 % (20.5 us + tau ln 100)."""
+    return (0.45e-6 + tau * np.log(100)) * 1e6
 
 
 def test_wakeup_post_settling(tmp_path):
     tau = write_wakeup(tmp_path)
     done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="1.2")
     assert done.returncode == 0, done.stderr
-    assert figures["settle_us"] == pytest.approx(tau * np.log(100) * 1e6, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(expected_settling(tau), rel=2e-3)
     assert figures["running"] == 1
+
+
+def test_wakeup_post_takes_the_power_on_stop_when_named(tmp_path):
+    tau = write_wakeup(tmp_path, stop=250e-6)
+    done, figures = run_script("wakeup_post.py", tmp_path, "power_on", SIGNOFF_VDD="1.2")
+    assert done.returncode == 0, done.stderr
+    assert figures["settle_us"] == pytest.approx(expected_settling(tau), rel=2e-3)
+    done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="1.2")
+    assert done.returncode == 1
+    assert "not at the deck's stop of 140 us" in done.stderr
 
 
 def test_wakeup_post_dead_circuit(tmp_path):
@@ -571,14 +647,41 @@ def test_wakeup_post_dead_circuit(tmp_path):
     assert figures == {"settle_us": 1000, "running": 0}
 
 
-@pytest.mark.parametrize("damage", ["missing", "no_column", "no_edge"])
+@pytest.mark.parametrize("stop", [30e-6, 40e-6, 139e-6, 250e-6])
+def test_wakeup_post_fails_a_record_of_another_length(tmp_path, stop):
+    write_wakeup(tmp_path, stop=stop)
+    done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="1.2")
+    assert done.returncode == 1
+    assert f"ends at {stop * 1e6:g} us" in done.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("early", [0.5, -0.5, 0.06])
+def test_wakeup_post_fails_vref_up_before_en_rises(tmp_path, early):
+    write_wakeup(tmp_path, early=early)
+    done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="1.2")
+    assert done.returncode == 1
+    assert "before EN rises" in done.stderr
+    assert figures == {}
+
+
+def test_wakeup_post_passes_vref_just_off_zero_before_en_rises(tmp_path):
+    tau = write_wakeup(tmp_path, early=0.04)
+    done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="1.2")
+    assert done.returncode == 0, done.stderr
+    assert figures["settle_us"] == pytest.approx(expected_settling(tau), rel=2e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_column", "no_edge", "unknown_deck"])
 def test_wakeup_post_fails_on_bad_file(tmp_path, damage):
     if damage == "no_column":
         write_wakeup(tmp_path, names=("en", "out"))
-    elif damage == "no_edge":
+    elif damage in ("no_edge", "unknown_deck"):
         write_wakeup(tmp_path)
-    done, figures = run_script("wakeup_post.py", tmp_path, SIGNOFF_VDD="3.3" if damage == "no_edge" else "1.2")
-    assert done.returncode == 1
+    arguments = ["power_up"] if damage == "unknown_deck" else []
+    done, figures = run_script("wakeup_post.py", tmp_path, *arguments,
+                               SIGNOFF_VDD="3.3" if damage == "no_edge" else "1.2")
+    assert done.returncode == (2 if damage == "unknown_deck" else 1)
     assert len(done.stderr.strip().splitlines()) == 1
     assert figures == {}
 
