@@ -3,9 +3,14 @@ havenref with EN held between the rails
 * The truncation error is taken as estimated (trtol=1, against 7 by default). With the default,
 * a step across an EN edge at ff and -20 C now and then stopped the run on "timestep too small"
 * at node en, and tighter steps move no figure.
-.option method=gear reltol=1e-4 trtol=1
+* With EN low at slow_cold most nodes float on femtoamperes, and the initial operating point fell
+* back to ngspice's transient one even from a full nodeset. A 1 TOhm shunt on every node lets
+* gmin stepping settle it, as in tempco, and moves VREF by under 1 uV.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 * EN AT 0.7 VDD, THEN VDD, THEN STEPS OF 0.05 VDD DOWN TO 0.3 VDD AND BACK TO 0.7 VDD
+* The last step holds for 70 us. Where the rising trip lies above 0.55 VDD the loops restart
+* only on a later step, and VREF needs up to the 50 us of a wake-up before it is averaged.
 vdd vdd 0 {vdd}
 ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd} 120u {vdd} 120.1u {0.7*vdd} 130u {0.7*vdd}
 + 130.1u {0.65*vdd} 140u {0.65*vdd} 140.1u {0.6*vdd} 150u {0.6*vdd} 150.1u {0.55*vdd}
@@ -14,7 +19,7 @@ ven enx 0 pwl(0 0 5u 0 5.1u {0.7*vdd} 60u {0.7*vdd} 60.1u {vdd} 120u {vdd} 120.1
 + 210u {0.3*vdd} 210.1u {0.35*vdd} 220u {0.35*vdd} 220.1u {0.4*vdd} 230u {0.4*vdd}
 + 230.1u {0.45*vdd} 240u {0.45*vdd} 240.1u {0.5*vdd} 250u {0.5*vdd} 250.1u {0.55*vdd}
 + 260u {0.55*vdd} 260.1u {0.6*vdd} 270u {0.6*vdd} 270.1u {0.65*vdd} 280u {0.65*vdd}
-+ 280.1u {0.7*vdd} 290u {0.7*vdd})
++ 280.1u {0.7*vdd} 350u {0.7*vdd})
 ren enx en 10k
 rt2 t2 vdd 10k
 rt1 t1 0 10k
@@ -32,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vref) i(viref) @n.xdut.xstart.xpinj.nsg13_lv_pmos[ids] @n.xdut.xstart.xcinj.nsg13_lv_pmos[ids]
-tran 50n 300u
+tran 50n 350u
 
 * Failing values first, because a meas that fails leaves its vector as it was.
 let vref_low = 0
@@ -44,7 +49,7 @@ meas tran vref_low avg v(vref) from=50u to=60u
 meas tran vref_high avg v(vref) from=110u to=120u
 meas tran iref_high avg i(viref) from=110u to=120u
 meas tran vref_off avg v(vref) from=205u to=210u
-meas tran vref_back avg v(vref) from=285u to=290u
+meas tran vref_back avg v(vref) from=340u to=350u
 
 * Running means VREF in its window with EN at VDD, off with EN at 0.3 VDD, and back on
 * at 0.7 VDD after the steps; anything else gets the failing shift.

@@ -697,8 +697,8 @@ def injector_current(time, windows):
     return current
 
 
-def write_en_level(folder, ptat, ctat, names=INJECTORS):
-    time = np.linspace(0, 300e-6, 30001)
+def write_en_level(folder, ptat, ctat, names=INJECTORS, stop=350e-6):
+    time = np.linspace(0, stop, int(round(stop / 10e-9)) + 1)
     write_wrdata(folder / "en_level.dat",
                  {"time": time, names[0]: injector_current(time, ptat), names[1]: injector_current(time, ctat)})
 
@@ -715,18 +715,47 @@ def test_en_level_post_takes_longest_injector_in_either_order(tmp_path, order):
 
 def test_en_level_post_joins_pulses_closer_than_10_us(tmp_path):
     # Three 1 us pulses 4 us apart read as one run of 11 us, as a relaxation oscillation would.
-    write_en_level(tmp_path, [(100e-6, 101e-6), (105e-6, 106e-6), (110e-6, 111e-6)], [(5e-6, 6e-6)])
+    write_en_level(tmp_path, [(5e-6, 6e-6), (100e-6, 101e-6), (105e-6, 106e-6), (110e-6, 111e-6)], [(5e-6, 6e-6)])
     done, figures = run_script("en_level_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["injector_on_us"] == pytest.approx(11.0, abs=0.02)
-    assert figures["injector_fires"] == 2
+    assert figures["injector_fires"] == 3
 
 
 def test_en_level_post_injector_on_at_the_end_fails(tmp_path):
-    write_en_level(tmp_path, [(5e-6, 6e-6)], [(250e-6, 300e-6)])
+    write_en_level(tmp_path, [(5e-6, 6e-6)], [(5e-6, 6e-6), (300e-6, 350e-6)])
     done, figures = run_script("en_level_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["injector_on_us"] == 1000
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_en_level_post_voids_a_run_without_a_pulse_at_the_first_rise(tmp_path, order):
+    # One injector fires only on the later steps, in either loop.
+    windows = [[(5e-6, 7e-6), (250e-6, 252e-6)], [(250e-6, 252e-6)]]
+    write_en_level(tmp_path, *windows[::order])
+    done, figures = run_script("en_level_post.py", tmp_path)
+    silent, firing = INJECTORS[::order][::-1]
+    assert done.returncode == 1
+    assert silent in done.stderr and firing not in done.stderr
+    assert figures == {}
+
+
+def test_en_level_post_voids_a_run_in_which_no_injector_fires(tmp_path):
+    write_en_level(tmp_path, [], [])
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 1
+    assert "after the first EN rise at 5 us" in done.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("stop", [30e-6, 300e-6, 400e-6])
+def test_en_level_post_voids_a_record_of_another_length(tmp_path, stop):
+    write_en_level(tmp_path, [(5e-6, 6.8e-6)], [(5e-6, 6e-6)], stop=stop)
+    done, figures = run_script("en_level_post.py", tmp_path)
+    assert done.returncode == 1
+    assert f"ends at {stop * 1e6:g} us" in done.stderr
+    assert figures == {}
 
 
 @pytest.mark.parametrize("damage", ["missing", "no_column"])
