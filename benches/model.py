@@ -15,6 +15,7 @@ from model import fit  # noqa: E402
 from model.params import BITS, Parameters, sigma  # noqa: E402
 from model.reference import CODES, Reference, draw  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 TOP = Path("circuit/havenref.sp")
 TEMPCO = Path("benches/tempco.sp")
 TOP_INCLUDE = "$ROOT/circuit/havenref.sp"
@@ -284,6 +285,7 @@ def whole_deck(header, netlist, top):
     if TOP_INCLUDE not in body:
         raise Failure(f"{TEMPCO} no longer includes {TOP_INCLUDE}")
     body = body.replace(TOP_INCLUDE, f'"{top}"')
+    body = re.sub(r"\$ROOT/(\S+)", lambda match: f'"{ROOT / match[1]}"', body)
     return f'{title}, against the model\n.include "{header}"\n.include "{netlist}"\n{body}'
 
 

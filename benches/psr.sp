@@ -14,13 +14,9 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-* Start the operating point from the enabled state, a running sink bias and the stage gates
-* near their running level, since the Schmitt input and the start-up decisions are latches, the
-* long PMOS stack of the sink bias stalled gmin stepping at ff and 100 C, and without the stage
-* gates the operating point failed at ff with wcs passives, 1.32 V and -20 C. A nodeset of the
-* supply detector's nodes instead found a state 90 mV low at slow_cold, so VREF is printed
-* for comparison with power_up.
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3 v(xdut.ptat_cg)=0.25 v(xdut.ctat_cg)=0.25
+* VREF at the operating point is printed for comparison with power_up, since an earlier nodeset
+* settled 90 mV low at slow_cold, still inside the running window.
+.include $ROOT/benches/running_state.inc
 
 .control
 set num_threads=1

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import loopgain, wrdata
 
 TOP = Path("circuit/havenref.sp")
+RUNNING_STATE = Path(__file__).resolve().parent / "running_state.inc"
 LOOPS = {"ptat": "xota_ptat", "ctat": "xota_ctat"}
 BREAK_PORT = 1  # cg, the NMOS stage gate: the only node that every path of the loop passes
 VREF_RUNNING = (0.3, 0.7)  # V
@@ -83,13 +84,14 @@ def add_probe(text, instance, net, new_net):
 
 # DECK
 
-def deck(loop, net, copy, header, netlist, vdd):
+def deck(loop, net, copy, header, netlist, running_state, vdd):
     probe = f"v(xdut.{net.lower()}) i(v.xdut.vprobe)"
     return f"""* {loop} loop gain of havenref by Tian's method
 .include "{header}"
 .include "{netlist}"
 .include "{copy}"
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4
+.param vdd={vdd}
 
 vdd vdd 0 {vdd}
 ren en vdd 10k
@@ -99,7 +101,7 @@ rtrim0 t0 0 10k
 cvref vref 0 10p
 viref iref 0 0.6
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3 v(xdut.ptat_cg)=0.25 v(xdut.ctat_cg)=0.25
+.include "{running_state}"
 
 .control
 set num_threads=1
@@ -131,14 +133,14 @@ def operating_point(log, name):
 
 # LOOPS
 
-def measure(loop, top, folder, header, netlist, vdd):
+def measure(loop, top, folder, header, netlist, running_state, vdd):
     instance = LOOPS[loop]
     new_net = f"{loop}_loop_break"
     text, net = break_loop(top, instance, BREAK_PORT, new_net)
     copy = folder / f"havenref_{loop}.sp"
     copy.write_text(add_probe(text, instance, net, new_net))
     path = folder / f"{loop}.sp"
-    path.write_text(deck(loop, net, copy.resolve(), header, netlist, vdd))
+    path.write_text(deck(loop, net, copy.resolve(), header, netlist, running_state, vdd))
 
     # Line-buffered, so that a note on stderr (gmin stepping in the AC operating point)
     # cannot land inside a printed figure.
@@ -179,7 +181,9 @@ def measure(loop, top, folder, header, netlist, vdd):
 
 
 def main():
+    # A stand-in top level comes with nodesets of its own nodes.
     top = Path(sys.argv[1]) if len(sys.argv) > 1 else TOP
+    running_state = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else RUNNING_STATE
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -187,7 +191,7 @@ def main():
     try:
         text = top.read_text()
         for loop in LOOPS:
-            measure(loop, text, folder, header, netlist, vdd)
+            measure(loop, text, folder, header, netlist, running_state, vdd)
     except (OSError, ValueError, Failure) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

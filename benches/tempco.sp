@@ -3,7 +3,7 @@ havenref VREF and IREF from -20 to 100 C at every trim code
 * Every code's sweep starts from a fresh operating point, and a few mismatch samples at ff
 * and 100 C still failed to find one. A 1 TOhm shunt on every node moves VREF by at most
 * 19 uV at tt and lets every one converge.
-.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12
 
 vdd vdd 0 {vdd}
 ren vdd en 10k
@@ -20,10 +20,7 @@ viref iref irefx 0
 vload irefx 0 0.6
 
 xdut vdd 0 en t0 t1 t2 vref iref havenref
-* Start the first point of each sweep from the enabled state and a running sink bias,
-* since the Schmitt input and the start-up decisions are latches, and the long PMOS stack
-* of the sink bias stalled gmin stepping at ff and 100 C.
-.nodeset v(xdut.en_on)={vdd} v(xdut.en_off)=0 v(xdut.xstart.bias)=0.3
+.include $ROOT/benches/running_state.inc
 
 * ONE CODE OR ALL
 * A run with only_code at 0 to 7 sweeps that code alone, so that the codes of a quick
@@ -42,7 +39,8 @@ set vhigh = "$&vhigh"
 * When gmin and source stepping both fail, ngspice takes the state after a short transient as
 * the operating point. Its default of 10 us left the first point 37 mV low at tt and 21 mV low
 * at fs and 100 C in mismatch samples, so the transient runs 200 us, well past the slowest
-* start seen from EN (about 30 us).
+* start seen from EN (about 30 us). With the running-state nodesets no sweep has needed it. It
+* stays as the last resort, and a code that takes it runs four to six times longer.
 optran 1 1 1 100n 200u 0
 let only = only_code
 if only ge 0

@@ -389,7 +389,8 @@ def test_break_loop_rejects_missing_instance_or_port():
 
 def stand_in(folder, vdd, netlist=CASES / "standin_cells.sp"):
     return run_script("stability.py", folder, str(CASES / "standin_havenref.sp"),
-                      SIGNOFF_HEADER=str(CASES / "standin_header.sp"), SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=vdd)
+                      str(CASES / "standin_running_state.inc"), SIGNOFF_HEADER=str(CASES / "standin_header.sp"),
+                      SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=vdd)
 
 
 def test_stability_bench_on_stand_in(tmp_path):

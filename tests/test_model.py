@@ -390,7 +390,9 @@ def test_draw_keeps_a_group_together_and_groups_apart():
 def test_whole_deck_is_the_tempco_bench(tmp_path, monkeypatch):
     deck = bench.whole_deck(Path("header.spice"), Path("cells.spice"), Path("/top/havenref.sp"))
     assert '.include "/top/havenref.sp"' in deck and "$ROOT" not in deck
-    assert bench.TEMPCO.read_text().split("\n", 1)[1].replace(bench.TOP_INCLUDE, '"/top/havenref.sp"') in deck
+    expected = bench.TEMPCO.read_text().split("\n", 1)[1].replace(bench.TOP_INCLUDE, '"/top/havenref.sp"')
+    assert expected.replace("$ROOT/benches/running_state.inc", f'"{bench.ROOT}/benches/running_state.inc"') in deck
+    assert Path(bench.ROOT / "benches" / "running_state.inc").is_file()
     moved = tmp_path / "tempco.sp"
     moved.write_text("title\n.include elsewhere.sp\n")
     monkeypatch.setattr(bench, "TEMPCO", moved)
