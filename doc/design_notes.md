@@ -73,9 +73,25 @@ Once V_PTAT no longer followed the loop current, VREF followed the PMOS threshol
 
 VREF reads 0.4440 V at ff with wcs resistors at 100 C and 1.32 V, 0.4427 V there at 1.0 V, and 0.5514 V at ss with bcs resistors at -20 C. The span from the lowest to the highest crossing is a ratio of 1.242, against 1.222 for the window of 0.45 to 0.55 V, so no centring meets both ends. IREF spans 0.790 to 1.225 uA, a ratio of 1.55 against 1.5. A CTAT term with less threshold spread, or a process-tracking term in V_PTAT, is needed. The rows stay listed as misses.
 
-## Curvature floor of the VREF TC
+## Curvature of the VREF TC
 
-At the best code VREF is bowed (curvature -1.19e-6 V/K2 at tt), which sets a box TC floor of about 70 ppm/C. Almost all of it comes from V_CTAT (-1.11e-6 V/K2), and it did not move with the PMOS SCCT size, its feed (0.5 to 2 units) or its length (0.5 to 4 um). The 60 ppm/C stretch at tt therefore needs a curvature term and is missed (78.1 ppm/C at code 3).
+At the best code VREF was bowed (curvature -1.19e-6 V/K2 at tt), which set a box TC floor of about 70 ppm/C. Almost all of it comes from V_CTAT (-1.11e-6 V/K2), and it did not move with the PMOS SCCT size, its feed (0.5 to 2 units) or its length (0.5 to 4 um). The stretch row vref_tc_typical read 78.2 ppm/C at code 3.
+
+The bow is closer to a parabola than to a T ln T term, so a fit over -20 to 100 C favoured a current that turns on above about 40 C (about 20 ppm/C left) over a second CTAT voltage (about 59 ppm/C left). One sharp hinge near 40 C puts a kink of about 1e-3 of the mean into the 5 C sweep, close to the 1.5e-3 at which `tempco_post.py` takes a point for a solver artefact. The core now has three smaller hinges at staggered temperatures. Each hinge node gets a CTAT string current (0.45, 7/12 and 0.75 of a CTAT unit) and loses half a PTAT unit to a cascoded NMOS sink, so its four-unit PMOS diode carries max(0, I_P/2 - c_k I_C), with I_P and I_C the currents of one PTAT and one CTAT unit. Copies of the diodes add (2 h1 + h2 + 3 h3)/4 into VREF and half of that into IREF. The currents come from both loops, so the rppd TC still cancels in VREF, and nothing of the hinges feeds back into a loop. With a dead PTAT loop every hinge is off.
+
+The trim ladder was re-centred with it: the LSB is a string of four units (was six), the fixed PTAT VREF legs are 2.75 units (was 3.5) and the CTAT VREF legs 4.25 units (was 4), with every IREF leg half of its VREF leg.
+
+VREF at the best code at tt (`tempco`, core extracted; before on commit 779845e at code 3, after on commit 5095c15 at code 4):
+
+| T (C) | -20 | -10 | 0 | 10 | 20 | 30 | 40 | 50 | 60 | 70 | 80 | 90 | 100 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| before (V) | 0.49334 | 0.49457 | 0.49556 | 0.49634 | 0.49688 | 0.49720 | 0.49729 | 0.49714 | 0.49675 | 0.49612 | 0.49523 | 0.49407 | 0.49264 |
+| after (V) | 0.49612 | 0.49643 | 0.49652 | 0.49683 | 0.49727 | 0.49748 | 0.49748 | 0.49735 | 0.49733 | 0.49715 | 0.49683 | 0.49671 | 0.49719 |
+
+The peak-to-peak VREF falls from 4.65 to 1.39 mV (78.2 to 23.4 ppm/C), and the largest second difference of the sweep is 4.8e-4 of the mean at tt, 3.1e-4 at slow_cold and 3.5e-4 at fast_hot. On the way:
+- Thick-oxide NMOS sinks gave 25.5 ppm/C with little leakage, but the macro uses thin-oxide devices only, so they were replaced.
+- Thin-oxide 2u/8u sinks raised the power-down current at fast_hot from 65.9 to 124 nA. With EN low the sink bias floats up on the leakage of its PMOS feed, and the hinge diodes copy the sink leakage into VREF and IREF. Sinks of 0.3u/10u gave 80.4 nA.
+- Uncascoded 0.3u/10u sinks have their drains one PMOS diode below VDD, and their output resistance moved the hinge currents with the supply. Line regulation at fast_hot rose from 3.50 to 9.27 mV/V (limit 10), and the best code at fs moved from 5 at 1.0 V to 4 at 1.32 V. The review of the change found the same (K1). A cascode from a second diode pair brought it to 5.28 mV/V, and the power-down current to 73.4 nA (scratch copies of commit 9241abc with `--schematic`).
 
 ## Start-up injector that never released
 
@@ -231,3 +247,19 @@ On the way:
 ## Model block sweeps off their solution near -10 C
 
 The CI run on commit e1ad60a stopped the `model` bench at slow_cold: V_PTAT of the core and trim sweep with the leg drains held high differed by 0.27 mV from the sweep with them held low at one point (-10 C, 0.6 uA), against the 0.1 mV that the fit allows between runs that should agree. Every other point agreed within 0.1 mV and most within 1 uV. The new trim inverters had changed the solver's path through the nested sweep. A limit of 500 iterations a point (`itl2`) cured that point but, in the next run at slow_cold, left code 2 with its drains held high 22 mV off near -10 C. With the default gmin of 1e-12 S added across every junction, the points near -10 C at slow_cold were poorly conditioned. With a gmin of 1e-15 S every run of the deck agrees with code 0 within 11 uV on V_PTAT and V_CTAT (a copy of the deck from that run), and the deck runs three times faster, so the block decks use it.
+
+## Injector run with EN between the rails at ss and 20 C
+
+Own row en_mid_level read 4.87 us at slow_cold against its 5 us limit, and with ss devices and wcs passives at 1.0 V and 20 C it read 4.969 us, with two of 12 mismatch samples at 5.003 and 5.005 us. The run peaks at mid temperature, where no bench ran. In a scratch wake-up deck at that crossing a 0.5u/6u injector ran 3.83 us and a 0.5u/4u one 2.65 us, but the 4u injector drove the stage gate to 0.42 V at ff with wcs passives, 1.32 V and -20 C and took 20.6 us to settle there (13.6 us with 8u). Both injectors are now 0.5u/5u. On commit 4e5ed09 the run reads 3.14 to 3.26 us at slow_cold from -20 to 100 C (peak near 30 C), 3.22 to 3.30 us over 12 samples at 20 and at 30 C, and 0.85 to 2.77 us at the other crossings. Wake-up is at most 17.9 us and the slowest power-on 17.6 us at any crossing, start-up holds everywhere, and the supply and power-down currents did not move. A new own row, en_mid_level_warm, runs `en_level` with 8 samples at slow_cold and 30 C.
+
+## Supply ramp that stops the transient at large time steps
+
+With EN tied high, a 1 ms supply ramp stops ngspice with "timestep too small" near the supply detector's trip (VDD about 0.56 V at tt) when the transient takes large steps. The node named changes from run to run (en, vref, a TRIM pin, the start-up bias). Over a matrix of maximum steps (1, 2, 5 and 10 us and none), TRIM sources (0 Ohm to 10 kOhm) and two option sets, 30 to 32 of 50 runs stopped at tt on commits 779845e and b5f0ae9. At the trip supply_low and supply_ok flip within a microsecond, en_on rises and both injectors fire at once. Once the first large step across that flip fails, every cut of it down to 1e-17 s fails as well. From the same accepted point a first step of 0.6 us walks through the flip, while a 5 us attempt followed by a cut to 0.625 us stops, so the retry starts from the diverged iterate and not from the last good solution. With the detector disabled the same runs still stopped, at the injectors' decision. Capacitance on every small internal node (2 fF), on supply_ok (100 and 500 fF), on en_on (200 fF and 1 pF) and 150 fF on each TRIM pin did not remove the stops, so no circuit change was kept. Every run with a maximum step of 0.5 us (30 cases over the three corners) and every run with ngspice's default maximum step at a 0.2 us print step completes, which the benches use. With a 1 us print step and ngspice's default options, 2 of 6 runs stop at slow_cold. An integrator's top-level run therefore needs a maximum step of 0.5 us or less through the supply ramp (scratch runs in `build/r40b`, outside the project).
+
+## Operating points of the DC benches
+
+Every `tempco` sample solved its eight operating points from scratch, and two or three codes a sample failed gmin and source stepping and took the 200 us transient fallback, four to six times slower than a converged point. Continuation between codes is not possible in ngspice, because every analysis starts again from its junction guess, and a nested code and temperature sweep failed at almost every code step. What blocked Newton were the floating strings of open trim legs and the OTA internal nodes. `tempco`, `psr` and the stability deck now include one list of running-state nodesets (`benches/running_state.inc`), written with VDD where a node follows it. With it no tempco run took the fallback in 24 samples at the three corners or at the five crossings of the CI configuration, and eight samples at tt took 81 s against 296 s (commit bd1367d, shared machine). A refreshed value of every node is not needed, because the values only start Newton: the hinge nodes of the curvature term converge without their own entries. `psr` and `stability` still take the fallback at the cold crossings with fast NMOS (ff and fs at -20 C), even from a nodeset of every node taken from the converged state, and VREF there still equals that of `power_up`. `en_level` took the fallback for its initial operating point with EN low at slow_cold and now has the 1 TOhm shunt of `tempco`.
+
+## The model and the hinges
+
+The model's core sweeps hold the master of one loop while the other is swept, so the hinges, which pass the excess of a PTAT copy over a CTAT copy, were read as PTAT leg current with the CTAT master off. The block sweeps now hold the three hinge nodes at VDD, and a deck of its own measures the hinge currents into VREF and IREF with both masters following the model's operating point through temperature (and the CTAT master at 0.8 to 1.2 times its value), hinges free against held. The model adds them as a term of its own, read against the ratio of the two master currents, with two mismatch terms. One point of the old sweep (0.35 uA, -20 C, code 0, drains high) had landed 3.6 mV low on another DC solution, and with the hinges held every run agrees within 8 uV. The re-centred ladder lowers VREF at code 0 in the model's 1000 samples to 0.371 V at fast_hot, so the held VREF drain of the block sweeps now reaches down to 0.34 V. signoff read the tt error of 0.063 mV as a figure that might lack its unit prefix, so the bench lists vref_error_mv as printed, as `en_level` does for its shift.
