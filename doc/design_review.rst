@@ -273,3 +273,110 @@ The supply detector of R19 changes the start-up, so it was reviewed as the plan 
      - Row supply_current, 7.47 uA at tt in the CI run named in the README.
 
 Cases that the reading worked through without a fault: the highest trip (fs at -20 C, 0.751 V mean, 6.5 mV sigma and 0.772 V at most over 200 mismatch samples of the detector), the added power-down current (3.2 nA at ff, 1.32 V and 100 C), operating points and DC sweeps of the supply with EN tied high at every process corner at both temperature ends (en_on always ends high), an EN edge at a settled supply (0.3 to 0.47 us later), a 1 us ramp, supply steps between 1.0 and 1.32 V in 1 ns, EN toggled during a ramp, and the loop of records in the bench.
+
+Review of the pins and power-on landing
+---------------------------------------
+
+The landing of the pin-counted power-down and the supply detector was read and run as its users would, at the crossings between the sign-off corners and with garbled records fed to the post scripts. R38 and R39 (the datasheet's runs and the detector after a full power-off) belong to the datasheet's next revision and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - ``tempco_post.py`` judged whatever sweep it was given. The slow_cold code 4 record cut at 20 C read 43.9 ppm/C (105.6 over the full range) with running = 1.
+     - major
+     - The script fails unless every code's file holds exactly the deck's grid, 100 down to -20 C in 5 C steps.
+     - Tests in ``tests/test_meas.py`` on the real slow_cold record (``tests/cases/tempco_slow_cold_code4.dat``): 105.6 ppm/C in full, and the record cut at 20 C (one code or every code) and five garbled grids fail. ``tests/test_benches.py`` checks the grid against the deck.
+   * - R32
+     - VREF and IREF leave their windows at ss, 1.0 V and 100 C with bcs passives (0.5622 V, 1.2268 uA), a corner that no run covered, and row startup reads 0 there only because started requires VREF inside 0.45 to 0.55 V.
+     - major
+     - The corner ss_bcs_hot_1v0 replaces ss_bcs_cold in ``signoff/havenref_crossings.toml`` and joins ``make crossings``. The pending reasons of crossing_vref and crossing_iref give the extremes of the current circuit. There both injectors are off (2.7 pA), VREF is still (0.6 uV peak to peak) and the ramp and EN-cycle states agree within 1.4 uV (``power_up`` on commit b5f0ae9), so the loops do start. No CI row judges started there, so no pending row is needed for it.
+     - Rows crossing_vref and crossing_iref at ss_bcs_hot_1v0 in CI, and ``doc/crossings.md``.
+   * - R33
+     - The trim ladder ran out at ff with wcs passives, 1.0 V and 100 C: nominal best code 6, and mismatch samples wanted more than 7.
+     - major
+     - The ladder is re-centred with the curvature term (LSB a string of four units, fixed PTAT VREF legs 2.75 units, CTAT VREF legs 4.25 units). The nominal best code lies between 2 and 5 at every crossing (``make crossings``).
+     - Rows crossing_vref_tc_trimmed and crossing_best_code_range (40 samples at ff_wcs_hot_1v0) in ``signoff/havenref_crossings.toml``, and ``doc/crossings.md``.
+   * - R34
+     - Own row en_mid_level missed at ss with wcs passives, 1.0 V and 20 C under mismatch (5.003 and 5.005 us in two of 12 samples against 5 us). No bench ran a mid temperature there.
+     - minor
+     - Both injectors are 0.5u/5u (were 0.5u/8u). A 4 um injector overshot at ff with wcs passives and -20 C and took 20.6 us to settle.
+     - Own row en_mid_level_warm, ``en_level`` at slow_cold and 30 C with 8 samples. On commit 4e5ed09, 12 samples read 3.22 to 3.29 us at 20 C and 3.23 to 3.30 us at 30 C.
+   * - R35
+     - en_high_level averaged VREF 285 to 290 us into its deck, while at ss with wcs passives, 1.0 V and 100 C the loops restarted at 260.6 us and VREF was still settling (0.737 mV of the 1 mV limit).
+     - minor (bench)
+     - The last 0.7 VDD step is held for 70 us and VREF is averaged over its last 10 us. The deck stops at 350 us.
+     - Row en_high_level: 0.0045 mV at that crossing on commit 542c6d9 (was 0.737).
+   * - R36
+     - ``wakeup_post.py`` took its final value from whatever record it got (8.88 us from a record cut at 30 us) and printed 0 us with VREF up before EN rose.
+     - minor (bench)
+     - The script fails a record that does not end at its deck's stop (140 us for ``wakeup``, 250 us for ``power_on``) or with VREF at 50 mV or more before EN crosses half the supply.
+     - Tests with records of 30, 40, 139 and 250 us and with VREF at 0.5, -0.5 and 0.06 V before the edge.
+   * - R37
+     - ``en_level_post.py`` printed a met 0 us for a run in which no injector fired, and 1.8 us for a record cut at 30 us.
+     - minor (bench)
+     - The script fails a record that does not end at 350 us, or in which either injector has no pulse starting between 5 and 60 us, after the first EN rise.
+     - Tests with no injector pulse, one injector missing the first rise (either loop), and records of 30, 300 and 400 us.
+   * - R40
+     - With EN tied high, a 1 ms supply ramp stops ngspice with "timestep too small" near the supply detector's trip when the transient takes steps of 1 us or more.
+     - minor (use)
+     - None in the circuit. The stop does not come from the TRIM pins: it follows the fast flip of the detector latch and of the injector decisions, and ngspice retries a failed step from a diverged iterate. Capacitance on the pins (150 fF), on supply_ok, on en_on and on every small node did not remove it (design notes). Every run with a maximum step of 0.5 us completes, and so does ngspice's default step with a 0.2 us print step, at 0 Ohm, 1 kOhm and 10 kOhm on the pins.
+     - Scratch runs on commits 779845e and b5f0ae9 (50 cases at tt, 30 over three corners at 0.5 us). The datasheet's power-on section states the maximum step that an integrator's run needs.
+
+Review of the curvature term
+----------------------------
+
+The curvature term changes the core, so it was reviewed as the plan was: a reader who had no part in it got the specification, the plan, the diff of the core netlist and the designer's summary of its figures, worked cases through the hinge section, and ran decks of its own on that section with ideal loops. Its figures are estimates for the hinges alone. The sinks it read were the first thin-oxide ones, without a cascode. The fixes and the runs that cover them are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Each sink's drain sits one PMOS diode below VDD while its bias diode stays at 0.34 V. At tt and 100 C the hinge current into VREF rose from 65.5 to 72.4 nA from 1.0 to 1.32 V, 5.6 mV/V of line regulation from the hinges alone, and the crossings moved about 5 K colder at the high supply.
+     - major
+     - Each sink is cascoded from a second diode pair fed by the same PTAT unit. On the whole circuit without the cascode, row line_regulation read 9.27 mV/V at fast_hot (was 3.50) and the best code at fs moved from 5 at 1.0 V to 4 at 1.32 V. With it, 5.28 mV/V at fast_hot, 3.80 at tt, and code 5 at both fs supplies (scratch copy of commit 95ef02c, ``--schematic``).
+     - Row line_regulation at the three corners; ``make crossings``.
+   * - K2
+     - The hinge strings add 34 unit gates (5.0 pF at tt) to ctat_mg. By hand scaling the reader put the CTAT loop margin at slow_cold at 40 to 52 degrees against 45.
+     - major as read
+     - None needed. The stability bench on the whole circuit reads the CTAT margin 63.3 degrees at tt and higher at slow_cold and fast_hot (69.9 degrees at most), because the loop's unity-gain frequency rises less at slow_cold than the hand scaling assumed. Narrow single hinge sources were not used, since a narrow leg moves its ratio across the corners (design notes, "Narrow trim legs").
+     - Rows ptat_loop_pm and ctat_loop_pm at the three corners and ``make crossings``.
+   * - K3
+     - With EN low the hinge nodes are not clamped, and the sinks' leakage flows through the hinge diodes, whose copies put 3.9 nA into VREF and 1.9 nA into IREF at ff, 1.32 V and 100 C (12.4 nA in the hinge section).
+     - minor
+     - Not fixed. The thin sinks are 0.3u/10u and cascoded, which brought the power-down current at fast_hot to 73.1 nA (65.9 nA before the term, limit 100). Clamping the hinge nodes needs the enable nets in the core and is left for the drawing of the macro.
+     - Row power_down_current at the three corners.
+   * - K4
+     - The nominal ratios (sink I_P/2, strings c_k) leave the hinge currents off by up to 5.8 mV of VREF at ff and 1.32 V, because the sink carries 5 % more than I_P/2.
+     - minor
+     - The model does not use nominal ratios. It measures the hinge currents into VREF and IREF at the corner with both masters at the model's operating point, hinges free against held.
+     - Row model_agreement at the three corners.
+   * - K5
+     - The change touched only the netlist, so LVS of the drawn core would fail and every figure was schematic only. The hinge NMOS had no matched placement.
+     - major if landed alone
+     - ``layout/scct_core.py`` places every new device: each hinge's diode units interleaved with their copies in a row of their own, its two CTAT strings side by side, and the bias and cascode diodes and the cascoded sinks in a fourth NMOS row with the diode pairs at its ends. The core is 200.9 by 148.3 um (29795 um2, goal 30000). The hinge NMOS are not in common centroid, which comes with the matching repairs of the next drawing.
+     - ``signoff run signoff/scct_core.toml`` (drc, lvs, the V_PTAT row, the area goal and the layout fault), and every row of ``signoff/havenref.toml`` on the extracted core.
+   * - K6
+     - The summary's figures came from thick-oxide sinks, and eight samples a corner cannot show the tails that the trim range needs. Over 200 samples of the hinge section alone at tt the best code moved in 4 and the TC at the best code reached 65 ppm/C.
+     - minor
+     - Every row was run again on the thin-oxide cascoded sinks.
+     - Rows vref_tc_trimmed and best_code_range (40 samples at tt, slow_cold and fast_hot) and crossing_vref_tc_trimmed and crossing_best_code_range (40 samples at ff_wcs_hot_1v0) in CI.
+   * - K7
+     - The hinges follow the PMOS threshold corner through V_CTAT, so their crossings sit near 15, 55 and 90 C at tt but -15, 25 and 60 C at ff and above 40 C at ss. The gain in TC is largest at tt, and one 90 ppm/C code step leaves up to 45 ppm/C of slope.
+     - note
+     - None. ``doc/crossings.md`` gives the TC at the best code at every crossing, every one within 150 ppm/C. The second difference of every sweep stays below 5e-4 of the mean, a third of the solver-artefact limit of ``tempco_post.py``, which stays as it is.
+     - ``make crossings``.
+
+Cases that the reading worked through without a fault: headroom at ss, 1.0 V and -20 C (hinge_bias at 0.40 V, every sink and string saturated while its hinge is on), the resistor corner (a 15 % change of every current moves the hinge term in VREF by at most 0.46 mV, so the rppd TC still cancels), the IREF copies (exactly half of the VREF copies at every corner and supply), a dead PTAT loop (every hinge off, nothing fed back, no second operating point), settling after a step of the master currents (within 0.2 mV in 6 us), supply rejection through the high-impedance hinge node near its crossing (no peak from 10 Hz to 1 MHz), the leg ratios of the ladder, and the added gate area. The reader did not simulate the whole core or macro, the real start-up, a loop gain, noise or extracted parasitics.
