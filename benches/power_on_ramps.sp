@@ -2,7 +2,10 @@ havenref power-on from supply ramps of 1 us to 1 ms with EN tied high, into 10 p
 .include $ROOT/circuit/havenref.sp
 * With the default trtol, the 1 ms ramp at ff and -10 C stopped with timestep too small at
 * the EN node while the supply detector tripped.
-.option method=gear reltol=1e-4 trtol=1
+* The 1 TOhm shunt on every node is the one of tempco. Without it the operating point at zero
+* supply found a singular matrix at ss with bcs passives and -20 C on the extracted core,
+* and both fallbacks failed.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .param ramp=1u
 
 * SUPPLY RAMP, EN AND TRIM2 TIED TO THE SUPPLY

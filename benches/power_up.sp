@@ -3,7 +3,10 @@ havenref power-up at the nominal trim code
 * The truncation error is taken as estimated (trtol=1, against 7 by default). With the default,
 * a step across an EN edge at ff and -20 C now and then stopped the run on "timestep too small"
 * at node en, and tighter steps move no figure.
-.option method=gear reltol=1e-4 trtol=1
+* The 1 TOhm shunt on every node is the one of tempco. Without it the operating point at zero
+* supply found a singular matrix at ss with bcs passives and -20 C on the extracted core,
+* and both fallbacks failed.
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 
 * SUPPLY RAMP, THEN AN EN LOW-HIGH CYCLE
 vdd vdd 0 pwl(0 0 20u {vdd})
