@@ -170,3 +170,43 @@ Run of `make crossings` on commit e1ad60a, 25 Dec 2026, with the trim inputs of 
 The figures in parentheses at ff_wcs_cold come from a later run: in this one the operating point of `psr` failed there and it printed nothing. `signoff sim` of `psr` on commit 7ea55c1, whose operating point is seeded at the stage gates, reads 54.58 dB at 1 kHz and 28.06 dB at worst, with VREF 0.4505 V as in `power_up` (see the design notes). The other benches printed their figures at every crossing.
 
 Every ramp with EN tied high settles within 21.4 us of VDD reaching 95 %, the slowest at ff with wcs passives, 1.0 V and 100 C, and the power-down current with every pin counted is at most 65.9 nA (ff at 1.32 V). The misses are those of the resistor crossings, as before: VREF 0.4426 to 0.5514 V and IREF 0.7903 to 1.225 uA, and the rows startup and en_high_level that need VREF inside 0.45 to 0.55 V there. At ff_wcs_cold row startup fails only at its 100 C point, where VREF reads 0.444 V.
+
+## After the curvature term
+
+Run of `make crossings` on commit af0255c, 25 Dec 2026, with the three curvature hinges and their cascoded sinks in the core, the re-centred trim ladder, the 0.5u/5u injectors, and the new crossing ss_bcs_hot_1v0 (ss, 1.0 V, 100 C, bcs passives). Mismatch was left out. A figure in bold misses its row, and the code in parentheses beside the TC is the nominal best code.
+
+| crossing | main_vref | main_iref | startup | ptat_loop_pm | ctat_loop_pm | psr_1k | psr_all_frequencies | wakeup | power_on_ramp_settle | power_down_current | vref_tc (best code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.5389 | 0.9818 | 1 | 76.28 | 64.62 | 41.41 | 24.67 | 18.61 | 18.29 | 5.054 | 45.93 (5) |
+| ff_bcs_hot_1v0 | 0.4561 | 0.9933 | 1 | 72.75 | 68.01 | 43.02 | 22.32 | 10.77 | 14.06 | 54.21 | 33.56 (3) |
+| ff_bcs_cold | 0.4512 | 1.001 | 1 | 68.86 | 55.91 | 53.11 | 28.48 | 6.119 | 8.503 | 73.1 | 41.41 (3) |
+| ss_bcs_cold | (0.5474) | **(1.216)** | (1) | 70.3 | 57.83 | 39.86 | 24.35 | 12.9 | (12.67) | 5.041 | 29.43 (4) |
+| ss_bcs_hot_1v0 | 0.5477 | 1.195 | (1) | 72.88 | 60.74 | 26.81 | 18.99 | 15.4 | 15.4 | 5.041 | 29.43 (4) |
+| ff_wcs_cold | **0.4428** | 0.8057 | **0** | 74.91 | 62.18 | 52.82 | 28.55 | 15.41 | 16.43 | 73.1 | 37.71 (4) |
+| ff_wcs_hot | **0.4443** | **0.7939** | **0** | 77.8 | 74.21 | 43.95 | 25.75 | 15.33 | 13.83 | 73.1 | 37.71 (4) |
+| ff_wcs_hot_1v0 | **0.4425** | **0.7901** | **0** | 78.23 | 74.59 | 43.47 | 22.63 | 14.37 | 14.52 | 54.21 | 28.11 (4) |
+| fs_wcs_cold | 0.5116 | 0.9319 | 1 | 75.45 | 63.93 | 52.81 | 28.88 | 14.71 | 14.96 | 33.07 | 50.94 (5) |
+| sf_cold | 0.4753 | 0.9498 | 1 | 72.88 | 60.9 | 45.01 | 25.24 | 14.96 | 15.16 | 12.25 | 50.27 (3) |
+| sf_hot | 0.4846 | 0.9522 | 1 | 74.75 | 67.05 | 50.45 | 24.63 | 11.36 | 14.2 | 20.77 | 56.07 (2) |
+| fs_cold | 0.5144 | 1.029 | 1 | 73.14 | 60.98 | 43.86 | 25.72 | 13.28 | 13.51 | 25.2 | 35.87 (5) |
+| fs_hot | 0.5107 | 1.004 | 1 | 75.11 | 64.69 | 47.97 | 24.85 | 10.9 | 9.746 | 33.07 | 38.44 (5) |
+
+| crossing | scct_upper_saturation | scct_current_dependence | scct_ripple | en_high_level | en_mid_level |
+|---|---|---|---|---|---|
+| slow_cold | 596.1 | 9.286 | 0 | 0.0001 | 3.094 |
+| ff_bcs_hot_1v0 | 198.3 | 20.11 | 0 | 0 | 1.502 |
+| ff_bcs_cold | 405.7 | 10.48 | 0 | 0.0002 | 0.8264 |
+| ss_bcs_cold | 610.6 | 10.74 | 0 | 0 | 2.71 |
+| ss_bcs_hot_1v0 | 403.8 | 21.03 | 0 | 0.0009 | 2.699 |
+| ff_wcs_cold | 391.5 | 8.897 | 0.0001 | **1000** | 0.8548 |
+| ff_wcs_hot | 167.2 | 17.16 | 0 | **1000** | 0.9488 |
+| ff_wcs_hot_1v0 | 175.3 | 17.12 | 0 | **1000** | 1.598 |
+| fs_wcs_cold | 439.8 | 9.049 | 0 | 0 | 1.061 |
+| sf_cold | 552.6 | 9.986 | 0 | 0 | 2.17 |
+| sf_hot | 330.8 | 19.44 | 0 | 0 | 1.229 |
+| fs_cold | 453.7 | 9.71 | 0 | 0 | 2.22 |
+| fs_hot | 228.4 | 18.89 | 0 | 0.0003 | 1.159 |
+
+In this run the zero-supply operating point of `power_up` and `power_on_ramps` failed at ss with bcs passives and -20 C (ss_bcs_cold, and the -20 C point of ss_bcs_hot_1v0), on a singular matrix in the extracted core. Both benches now shunt every node by 1 TOhm, as `tempco` does, and the figures in parentheses come from `signoff sim` of the two benches there on commit 3182e16: VREF 0.5474 V and IREF 1.216 uA at -20 C, started = 1 at -20 and 100 C, and 12.67 us for the slowest ramp. At tt the shunt moved VREF by 10 uV.
+
+The nominal best code now lies between 2 (sf at 1.32 V and 100 C) and 5 (slow_cold and every fs crossing) at every crossing, and the TC at the best code is at most 56.1 ppm/C (was 114.1). The largest second difference of any code's sweep at any crossing is 6.1e-4 of the mean (sf_cold), against the 1.5e-3 at which `tempco_post.py` takes a point for a solver artefact. The curvature term flattens VREF at the nominal code, so with ff devices and wcs passives VREF now sits near 0.443 V at both temperatures and both supplies, and ff_wcs_cold joins the resistor crossings that miss the VREF window. There row startup reads 0 only because started requires VREF inside 0.45 to 0.55 V: both injectors are off (0.1 pA), VREF is still (0.15 uV peak to peak) and the ramp and EN-cycle states agree within 3.5 uV. The highest VREF is 0.5477 V, inside the window, and the highest IREF 1.216 uA at ss with bcs passives and -20 C. The CTAT loop keeps at least 55.9 degrees (ff_bcs_cold), lower than before because the hinge strings load its mirror gate. The supply rejection at 1 kHz is 26.8 dB at ss_bcs_hot_1v0, close to the 26 dB that row psr_1k holds at the sign-off corners, and the worst rejection over frequency is 19.0 dB there (row psr_all_frequencies holds 10 dB). Power-down is at most 73.1 nA (ff at 1.32 V), wake-up at most 18.6 us and power-on at most 18.3 us.
