@@ -376,7 +376,7 @@ The curvature term changes the core, so it was reviewed as the plan was: a reade
    * - K7
      - The hinges follow the PMOS threshold corner through V_CTAT, so their crossings sit near 15, 55 and 90 C at tt but -15, 25 and 60 C at ff and above 40 C at ss. The gain in TC is largest at tt, and one 90 ppm/C code step leaves up to 45 ppm/C of slope.
      - note
-     - None. ``doc/crossings.md`` gives the TC at the best code at every crossing, every one within 150 ppm/C. The second difference of every sweep stays below 5e-4 of the mean, a third of the solver-artefact limit of ``tempco_post.py``, which stays as it is.
+     - None. ``doc/crossings.md`` gives the TC at the best code at every crossing, every one within 150 ppm/C. The largest second difference of any code's sweep at any crossing is 6.1e-4 of the mean, under half of the solver-artefact limit of ``tempco_post.py``, which stays as it is.
      - ``make crossings``.
 
 Cases that the reading worked through without a fault: headroom at ss, 1.0 V and -20 C (hinge_bias at 0.40 V, every sink and string saturated while its hinge is on), the resistor corner (a 15 % change of every current moves the hinge term in VREF by at most 0.46 mV, so the rppd TC still cancels), the IREF copies (exactly half of the VREF copies at every corner and supply), a dead PTAT loop (every hinge off, nothing fed back, no second operating point), settling after a step of the master currents (within 0.2 mV in 6 us), supply rejection through the high-impedance hinge node near its crossing (no peak from 10 Hz to 1 MHz), the leg ratios of the ladder, and the added gate area. The reader did not simulate the whole core or macro, the real start-up, a loop gain, noise or extracted parasitics.
