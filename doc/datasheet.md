@@ -41,6 +41,8 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 The figures below come from ngspice runs of the whole circuit with the SCCT core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the rows whose source is the model. Typical is the tt corner (1.2 V, 27 C). Min and max are the lowest and highest values over the three sign-off corners: tt, slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). The trim code is 4, the TRIM pins are driven through 10 kOhm, VREF carries 10 pF, and IREF flows into 0.6 V, unless the conditions say otherwise. The runs are "corners" and "spread" of commit dc992c5 and "model" of commit 77a9d57. `doc/datasheet_runs.md` lists their command lines and every figure they printed.
 
+Note that these runs came before the curvature hinges, the re-centred trim ladder and the shorter start-up injectors, and the table has not been run again on the circuit that now ships. The README gives the figures of the CI run on commit 3182e16 for every row of the specification, and the sections below that name that run use its figures.
+
 | Parameter | Conditions | Min | Typ | Max | Unit | Run and bench | Source |
 |---|---|---|---|---|---|---|---|
 | VREF | | 0.4585 | 0.5072 | 0.5428 | V | corners, power_up | extracted core |
@@ -129,22 +131,19 @@ With EN low both loops are open, the mirror gates are clamped to VDD and the NMO
 
 When EN rises, VREF is within 1 % of its final value after 8.8 to 21.1 us into 10 pF, the longest at slow_cold (`wakeup` in the CI run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
 
-With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most 9.1 to 20.8 us, the worst over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and 17.4 us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
+With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most 9.1 to 20.8 us, the worst over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and 17.4 us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A top-level transient of a supply ramp with EN tied high needs a maximum time step of 0.5 us or less through the detector's trip: with steps of 1 us or more ngspice can stop there with "timestep too small", because the detector and the injector decisions flip within a microsecond (see the design notes). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
 
 ### Choosing the trim code
 
-Each code step adds a PTAT leg to VREF and IREF, which raises VREF by about 10 mV (2 %) and IREF by about 2 %, and moves the VREF TC by 40 to 60 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 3 at tt and slow_cold and code 4 at fast_hot (corners run, tempco). Today a user picks the code in one of two ways:
-- Sweep the eight codes over temperature on the part, and keep the code whose VREF changes least between -20 and 100 C.
-- Take the best code from characterisation: code 3 gives 78.1 and 74.7 ppm/C at tt and slow_cold and 136.8 ppm/C at fast_hot, and code 4 gives 96.7 to 105.6 ppm/C at all three corners, the narrower range.
+Each code step adds a quarter of a PTAT mirror unit to VREF and IREF, which raises VREF by about 2 % and moves the VREF TC by about 90 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 4 at tt, code 5 at slow_cold and code 3 at fast_hot, with 23.4, 45.9 and 41.4 ppm/C there (CI run on commit 3182e16, tempco), and the nominal best code lies between 2 and 5 at every crossing (`doc/crossings.md`). Three curvature hinges lift the hot end of VREF, so the remaining TC is set mostly by the rounding of the trim step. Today a user picks the code by sweeping the eight codes over temperature on the part, and keeps the code whose VREF changes least between -20 and 100 C.
 
-The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.38 mV over temperature at that code (model run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.032 LSB.
+The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.15 mV over temperature at that code (CI run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.075 LSB.
 
 A production trim search is planned for a later revision.
 
 ## Known limitations
 
 - The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
-- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.443 V at ff with wcs passives, 1.0 V and 100 C, and 0.551 V at ss with bcs passives, 1.0 V and -20 C. IREF reads 0.79 and 1.23 uA there, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`signoff/havenref_crossings.toml`, run of `signoff run` in the CI run named in the README).
-- The VREF TC at tt is 78.1 ppm/C at the best code, against the stretch goal of 60 ppm/C.
+- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.4425 V at ff with wcs passives, 1.0 V and 100 C, and 0.4428 V there at 1.32 V and -20 C. IREF reads 0.790 uA at the first of them and 1.216 uA at ss with bcs passives, 1.0 V and -20 C, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`doc/crossings.md`, run of commit af0255c).
 - The VREF noise of 1.15 uV/rtHz at 1 kHz is mostly flicker noise, and no row of the specification bounds it.
 - The two OTA compensation capacitors (15 pF each, 20000 um2 in all) are outside the drawn core, and only the core has been laid out.
