@@ -263,3 +263,7 @@ Every `tempco` sample solved its eight operating points from scratch, and two or
 ## The model and the hinges
 
 The model's core sweeps hold the master of one loop while the other is swept, so the hinges, which pass the excess of a PTAT copy over a CTAT copy, were read as PTAT leg current with the CTAT master off. The block sweeps now hold the three hinge nodes at VDD, and a deck of its own measures the hinge currents into VREF and IREF with both masters following the model's operating point through temperature (and the CTAT master at 0.8 to 1.2 times its value), hinges free against held. The model adds them as a term of its own, read against the ratio of the two master currents, with two mismatch terms. One point of the old sweep (0.35 uA, -20 C, code 0, drains high) had landed 3.6 mV low on another DC solution, and with the hinges held every run agrees within 8 uV. The re-centred ladder lowers VREF at code 0 in the model's 1000 samples to 0.371 V at fast_hot, so the held VREF drain of the block sweeps now reaches down to 0.34 V. signoff read the tt error of 0.063 mV as a figure that might lack its unit prefix, so the bench lists vref_error_mv as printed, as `en_level` does for its shift.
+
+## Zero-supply operating point at slow_cold
+
+Since the curvature hinges, the first operating point of the transient benches that start from a zero supply (`power_up`, `spread`, `line_reg`, `wakeup`, `power_on_ramps` and `scct_bias`) fails gmin and source stepping at slow_cold, on a singular matrix reported at internal nodes of the rppd units, and ngspice takes its transient fallback (the notes of the CI run on commit 3182e16). The same bench on the circuit before the hinges (commit b5f0ae9) converges, and so does the hinge circuit at tt and fast_hot. The state at zero supply is every node at VSS, which the fallback reaches, and every one of these benches checks after the ramp or the EN edge that both loops run, so no figure rests on it. We have not found which hinge node makes the matrix singular. At ss with bcs passives and -20 C the fallback itself failed, so `power_up` and `power_on_ramps` now shunt every node by 1 TOhm, as `tempco` does, and both complete there.
