@@ -55,8 +55,7 @@ class Reference:
         leg = table.legs[name]
         grid = table.master
         held = [np.interp(master, grid, leg.current[h, k] / grid) * master for h in (0, 1)]
-        low, high = leg.drain
-        current = held[0] + (held[1] - held[0]) * (drain - low) / (high - low)
+        current = _at_drain(leg, held, drain)
         term = f"{loop}_{name}"
         if term in SCALES:
             current = current * np.exp(self.deviation(term, k))
@@ -78,8 +77,7 @@ class Reference:
                              f"to {hinges.ratio[-1]:.4g}")
         leg = hinges.outputs[output]
         held = [np.interp(ratio, hinges.ratio, leg.current[h, k]) * scale for h in (0, 1)]
-        low, high = leg.drain
-        current = held[0] + (held[1] - held[0]) * (drain - low) / (high - low)
+        current = _at_drain(leg, held, drain)
         return current + self.deviation(f"hinge_{output}", k) * ptat_master
 
     def v_ptat(self, k, master):
@@ -179,6 +177,12 @@ class Reference:
             if value.min() < held[0] or value.max() > held[-1]:
                 raise ValueError(f"{name} reaches {value.min():.4g} to {value.max():.4g} V, outside the "
                                  f"{held[0]:.4g} to {held[-1]:.4g} V of its block simulation")
+
+
+def _at_drain(leg, held, drain):
+    """Current at drain voltage drain, linear between its values at the leg's two held drains."""
+    low, high = leg.drain
+    return held[0] + (held[1] - held[0]) * (drain - low) / (high - low)
 
 
 def _bisect(excess, grid, samples, what):
