@@ -328,6 +328,11 @@ The landing of the pin-counted power-down and the supply detector was read and r
      - minor (use)
      - None in the circuit. The stop does not come from the TRIM pins: it follows the fast flip of the detector latch and of the injector decisions, and ngspice retries a failed step from a diverged iterate. Capacitance on the pins (150 fF), on supply_ok, on en_on and on every small node did not remove it (design notes). Every run with a maximum step of 0.5 us completes, and so does ngspice's default step with a 0.2 us print step, at 0 Ohm, 1 kOhm and 10 kOhm on the pins.
      - Scratch runs on commits 779845e and b5f0ae9 (50 cases at tt, 30 over three corners at 0.5 us). The datasheet's power-on section states the maximum step that an integrator's run needs.
+   * - R41
+     - The datasheet kept pre-hinge figures (43 nA and 10.7 mV with IREF at VDD, a 2 % trim step), and the README claimed rows that ``make crossings`` did not run.
+     - minor (docs)
+     - Figures withdrawn, claim narrowed.
+     - Datasheet and README.
 
 Review of the curvature term
 ----------------------------

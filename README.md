@@ -88,7 +88,7 @@ In the CI run the model picked the same best code as the transistors at the thre
 
 ### Crossings
 
-`make crossings` runs the benches once at thirteen crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. `signoff/havenref_crossings.toml` holds five of them in CI: the start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V), the resistor crossings (ff with wcs passives at 1.0 V and 100 C, where the nominal best code sits highest and 40 mismatch samples check the trimmed TC and best code, and ss with bcs passives at 1.0 V and 100 C, where VREF is highest), and fs at 1.0 V and 100 C, where the start from a supply ramp with EN tied high was slowest. In the CI run the 40 samples at ff with wcs passives, 1.0 V and 100 C read 17.6 to 60.4 ppm/C at best codes 3 to 5. The resistor crossings miss: VREF reads 0.4425 V at ff with wcs passives, 1.0 V and 100 C and 0.4428 V at ff with wcs passives, 1.32 V and -20 C, against 0.45 to 0.55 V, and IREF 0.790 uA against 0.8 to 1.2 uA there and 1.216 uA at ss with bcs passives and -20 C. VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. Row crossing_startup reads 0 at ff with wcs passives, 1.32 V and -20 C only because started requires VREF inside that window (the injectors are off and VREF is still), and it is listed with that reason. `make crossings` on commit af0255c found every other row met at every crossing (two benches whose zero-supply operating point failed at ss with bcs passives and -20 C were mended and run again there), with the nominal best code between 2 and 5 and the TC at the best code at most 56.1 ppm/C.
+`make crossings` runs the benches once at thirteen crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. `signoff/havenref_crossings.toml` holds five of them in CI: the start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V), the resistor crossings (ff with wcs passives at 1.0 V and 100 C, where the nominal best code sits highest and 40 mismatch samples check the trimmed TC and best code, and ss with bcs passives at 1.0 V and 100 C, where VREF is highest), and fs at 1.0 V and 100 C, where the start from a supply ramp with EN tied high was slowest. In the CI run the 40 samples at ff with wcs passives, 1.0 V and 100 C read 17.6 to 60.4 ppm/C at best codes 3 to 5. The resistor crossings miss: VREF reads 0.4425 V at ff with wcs passives, 1.0 V and 100 C and 0.4428 V at ff with wcs passives, 1.32 V and -20 C, against 0.45 to 0.55 V, and IREF 0.790 uA against 0.8 to 1.2 uA there and 1.216 uA at ss with bcs passives and -20 C. VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. Row crossing_startup reads 0 at ff with wcs passives, 1.32 V and -20 C only because started requires VREF inside that window (the injectors are off and VREF is still), and it is listed with that reason. `make crossings` on commit af0255c found every other row of its benches met at every crossing. Line regulation is not among them, and it fails its limit with ss devices, bcs passives and 100 C (two benches whose zero-supply operating point failed at ss with bcs passives and -20 C were mended and run again there), with the nominal best code between 2 and 5 and the TC at the best code at most 56.1 ppm/C.
 
 ### Layout
 

@@ -117,7 +117,7 @@ The capacitance on VREF forms a pole with R2, near 64 kHz with the 10 pF used in
 
 IREF stays within 1 % of its value at 0.6 V from VSS up to a load voltage of 0.795 V at slow_cold (1.0 V supply), 0.954 V at tt (1.2 V) and 1.055 V at fast_hot (1.32 V), so the node that takes IREF must stay at least 0.27 V below VDD. The low end is the end of the sweep. At VSS, IREF is 0.4 to 1.0 % above its value at 0.6 V because of the output resistance of the mirror legs, the most at slow_cold. Inside the range VREF moves by less than 0.05 mV.
 
-Above the range the IREF legs leave saturation, and IREF falls to zero just below VDD and reverses at VDD. The IREF node then also disturbs VREF. The trim legs of a bit that is off keep their sources on the switch node, which they share with the VREF trim legs of that bit, so current flows back from the IREF node through them into R2. With the IREF node at VDD at tt, 43 nA flows into the IREF pin and VREF rises by 10.7 mV, which is that current times R2 (9.3 to 12.6 mV over the corners).
+Above the range the IREF legs leave saturation, and IREF falls to zero just below VDD and reverses at VDD. The IREF node then also disturbs VREF. The trim legs of a bit that is off keep their sources on the switch node, which they share with the VREF trim legs of that bit, so current flows back from the IREF node through them into R2. With the IREF node at VDD, current flows back into the IREF pin and raises VREF by that current times R2.
 
 ### Noise
 
@@ -135,7 +135,7 @@ With EN tied to VDD, a supply detector holds the loops off until VDD has passed 
 
 ### Choosing the trim code
 
-Each code step adds a quarter of a PTAT mirror unit to VREF and IREF, which raises VREF by about 2 % and moves the VREF TC by about 90 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 4 at tt, code 5 at slow_cold and code 3 at fast_hot, with 23.4, 45.9 and 41.4 ppm/C there (CI run on commit 3182e16, tempco), and the nominal best code lies between 2 and 5 at every crossing (`doc/crossings.md`). Three curvature hinges lift the hot end of VREF, so the remaining TC is set mostly by the rounding of the trim step. Today a user picks the code by sweeping the eight codes over temperature on the part, and keeps the code whose VREF changes least between -20 and 100 C.
+Each code step adds a quarter of a PTAT mirror unit to VREF and IREF and moves the VREF TC by about 90 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 4 at tt, code 5 at slow_cold and code 3 at fast_hot, with 23.4, 45.9 and 41.4 ppm/C there (CI run on commit 3182e16, tempco), and the nominal best code lies between 2 and 5 at every crossing (`doc/crossings.md`). Three curvature hinges lift the hot end of VREF, so the remaining TC is set mostly by the rounding of the trim step. Today a user picks the code by sweeping the eight codes over temperature on the part, and keeps the code whose VREF changes least between -20 and 100 C.
 
 The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.15 mV over temperature at that code (CI run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.075 LSB.
 

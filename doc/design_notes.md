@@ -169,7 +169,7 @@ The first `noise` deck stopped at tt with "Too many iterations without convergen
 
 ## IREF above its compliance range raises VREF
 
-`iref_compliance` at tt shows VREF 10.7 mV high with the IREF node at VDD, while 43 nA flows into the IREF pin, and the rise is that current times R2 (9.3 to 12.6 mV over the three corners). The IREF and VREF trim legs of a bit share the source node of its switch, so with the bit off the node floats, and current from a high IREF node flows back through the IREF trim legs and out through the VREF trim legs into R2. At tt the source nodes of the two open bits (code 4) rise from 0.86 V with the IREF node at 0.6 V to 1.13 V with it at VDD. Inside the compliance range VREF moves by less than 0.05 mV, so we leave the circuit as it is and state the range in the datasheet.
+Before the curvature hinges, `iref_compliance` at tt showed VREF 10.7 mV high with the IREF node at VDD, while 43 nA flowed into the IREF pin, and the rise was that current times R2 (9.3 to 12.6 mV over the three corners). The IREF and VREF trim legs of a bit share the source node of its switch, so with the bit off the node floats, and current from a high IREF node flows back through the IREF trim legs and out through the VREF trim legs into R2. At tt the source nodes of the two open bits (code 4) rise from 0.86 V with the IREF node at 0.6 V to 1.13 V with it at VDD. Inside the compliance range VREF moves by less than 0.05 mV, so we leave the circuit as it is and state the range in the datasheet.
 
 ## Wrong first points in the model sweeps
 
