@@ -5,7 +5,8 @@ from pathlib import Path
 
 CONFIG = Path("signoff/havenref.toml")
 OUT = Path("build/crossings")
-BENCHES = ["power_up", "power_down", "stability", "psr", "wakeup", "power_on_ramps", "tempco", "scct_bias", "en_level"]
+BENCHES = ["power_up", "power_down", "stability", "line_reg", "psr", "wakeup", "power_on_ramps", "tempco", "scct_bias",
+           "en_level"]
 
 # name, process, vdd, temp, passives (None keeps the kit's typical resistors and capacitors)
 CROSSINGS = [

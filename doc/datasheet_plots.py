@@ -47,7 +47,8 @@ FIGURES = [
     ("tempco", "vref_tc_ppm", "VREF TC at the best code", "ppm/C"),
     ("tempco", "vref_tc_code4_ppm", "VREF TC at the nominal code", "ppm/C"),
     ("tempco", "iref_tc_ppm", "IREF TC at the best code", "ppm/C"),
-    ("line_reg", "vref_mv_per_v", "Line regulation, 1.0 to 1.32 V", "mV/V"),
+    ("line_reg", "vref_mv_per_v_nominal", "Line regulation, 1.0 to 1.32 V, nominal code", "mV/V"),
+    ("line_reg", "vref_mv_per_v", "Line regulation, 1.0 to 1.32 V, worst code", "mV/V"),
     ("line_reg", "iref_pct_per_v", "IREF change with supply", "%/V"),
     ("psr", "psrr_1k_db", "Supply rejection at 1 kHz", "dB"),
     ("psr", "psrr_100k_db", "Supply rejection at 100 kHz", "dB"),
@@ -277,11 +278,11 @@ def plot_model_spread(plt, out, record):
 
 
 def plot_line_reg(plt, out, record):
-    fig, axes = figure(plt, "VREF change against supply, from its value at 1.0 V",
+    fig, axes = figure(plt, "VREF change against supply at the nominal code, from its value at 1.0 V",
                        caption(record, "corners", "line_reg"))
     for corner in CORNERS:
         data = wrdata.read(run_folder(out, "corners", "line_reg", corner) / "line_reg.dat", need=("vref",))
-        regulation = corner_figures(out, "corners", "line_reg", corner)["vref_mv_per_v"]
+        regulation = corner_figures(out, "corners", "line_reg", corner)["vref_mv_per_v_nominal"]
         axes.plot(data["supply"], (data["vref"] - data["vref"][0]) * 1e3, "o-", color=COLOURS[corner],
                   label=f"{label(corner, supply=False)}, {regulation:.2f} mV/V")
     axes.set_xlabel("VDD (V)", fontsize=9)
