@@ -186,16 +186,20 @@ xmcie_7 IREF ctat_mg cie_7 VDD sg13_lv_pmos w=2u l=8u
 * ff, 1.32 V and 100 C from 65.9 to 124 nA). The sinks are cascoded from a second diode
 * pair, because a sink drain that followed VDD gave 9.3 mV/V of line regulation at fast_hot
 * and moved the best code at fs by one between 1.0 and 1.32 V.
+* The cascode diodes and the cascodes run at a twentieth of the sink current density, so
+* hinge_cascode sits about 0.17 V lower and the feed keeps 0.24 V or more at 1.0 V, ss and
+* bcs. Diodes of the sink size left it 0.15 V, and VREF moved 13 mV/V there. Both sit at
+* the same density, so each sink drain still sits at hinge_bias like its diode.
 xmhf hinge_cascode ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
-xnhc0 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=0.3u l=10u
-xnhc1 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=0.3u l=10u
+xnhc0 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=1.2u l=2u ng=4
+xnhc1 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=1.2u l=2u ng=4
 xnhd0 hinge_bias hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xnhd1 hinge_bias hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 
 * HINGE 1
 * CTAT strings of four and five (0.45 unit), the coldest crossing.
 * Diode of four units, two units into VREF and one into IREF.
-xnhk1 hinge1 hinge_cascode hinge1_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhk1 hinge1 hinge_cascode hinge1_sink VSS sg13_lv_nmos w=1.2u l=2u ng=4
 xnhs1 hinge1_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh1a_0 h1a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh1a_1 h1a_2 ctat_mg h1a_1 VDD sg13_lv_pmos w=2u l=8u
@@ -217,7 +221,7 @@ xmh1i0 IREF hinge1 VDD VDD sg13_lv_pmos w=2u l=8u
 * HINGE 2
 * CTAT strings of three and four (0.583 unit), the middle crossing.
 * Diode of four units, one unit into VREF and a string of two into IREF.
-xnhk2 hinge2 hinge_cascode hinge2_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhk2 hinge2 hinge_cascode hinge2_sink VSS sg13_lv_nmos w=1.2u l=2u ng=4
 xnhs2 hinge2_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh2a_0 h2a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh2a_1 h2a_2 ctat_mg h2a_1 VDD sg13_lv_pmos w=2u l=8u
@@ -237,7 +241,7 @@ xmh2i0_1 IREF hinge2 h2i0_1 VDD sg13_lv_pmos w=2u l=8u
 * HINGE 3
 * CTAT strings of two and four (0.75 unit), the hottest crossing.
 * Diode of four units, three units into VREF, and one unit and a string of two into IREF.
-xnhk3 hinge3 hinge_cascode hinge3_sink VSS sg13_lv_nmos w=0.3u l=10u
+xnhk3 hinge3 hinge_cascode hinge3_sink VSS sg13_lv_nmos w=1.2u l=2u ng=4
 xnhs3 hinge3_sink hinge_bias VSS VSS sg13_lv_nmos w=0.3u l=10u
 xmh3a_0 h3a_1 ctat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xmh3a_1 hinge3 ctat_mg h3a_1 VDD sg13_lv_pmos w=2u l=8u

@@ -29,12 +29,13 @@ add("pc2", ("pmos", 40.0, 1.0, 4), "VSS", "VSS", "ctat_v")
 
 # HINGE BIAS AND SINKS
 HINGE_SINK = ("nmos", 0.3, 10.0, 1)
+HINGE_CASCODE = ("nmos", 1.2, 2.0, 4)
 add("nhd0", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
 add("nhd1", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
-add("nhc0", HINGE_SINK, "hinge_cascode", "hinge_cascode", "hinge_bias")
-add("nhc1", HINGE_SINK, "hinge_cascode", "hinge_cascode", "hinge_bias")
+add("nhc0", HINGE_CASCODE, "hinge_cascode", "hinge_cascode", "hinge_bias")
+add("nhc1", HINGE_CASCODE, "hinge_cascode", "hinge_cascode", "hinge_bias")
 for k in (1, 2, 3):
-    add(f"nhk{k}", HINGE_SINK, f"hinge{k}", "hinge_cascode", f"hinge{k}_sink")
+    add(f"nhk{k}", HINGE_CASCODE, f"hinge{k}", "hinge_cascode", f"hinge{k}_sink")
     add(f"nhs{k}", HINGE_SINK, f"hinge{k}_sink", "hinge_bias", "VSS")
 
 # MIRROR UNITS by drain net

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -143,3 +144,44 @@ def test_en_level_averages_well_after_the_last_en_step():
     start, stop = (number(value) for value in re.findall(r"(?:from|to)=(\S+)", window))
     assert start - last_step >= 50e-6
     assert stop == pytest.approx(end) == pytest.approx(tran_stop(BENCHES / "en_level.sp"))
+
+
+# LINE REGULATION
+def run_line_reg(folder, peak, level, netlist=ROOT / "tests" / "cases" / "standin_line_reg.sp"):
+    deck = (BENCHES / "line_reg.sp").read_text().replace("$ROOT/circuit/havenref.sp", str(netlist))
+    title, rest = deck.split("\n", 1)
+    (folder / "line_reg.sp").write_text(f"{title}\n.param vdd=1.2 peak={peak} level={level}\n{rest}")
+    done = subprocess.run(["ngspice", "-b", "line_reg.sp"], cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return done, figures
+
+
+@pytest.mark.parametrize("peak", [4, 0, 7])
+def test_line_reg_takes_the_worst_code_in_any_order(tmp_path, peak):
+    done, figures = run_line_reg(tmp_path, peak, 0.5)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["vref_mv_per_v"] == pytest.approx(7.0, rel=1e-3)
+    assert figures["worst_code"] == peak
+    assert figures["vref_mv_per_v_nominal"] == pytest.approx(7.0 if peak == 4 else 4.0, rel=1e-3)
+    assert figures["running"] == 1
+    supply, vref = np.loadtxt(tmp_path / "line_reg.dat", skiprows=1, unpack=True)
+    assert supply == pytest.approx([1.0, 1.08, 1.16, 1.24, 1.32])
+    slope = 7e-3 if peak == 4 else 4e-3
+    assert vref == pytest.approx(0.5 + slope * (supply - 1), abs=2e-6)
+
+
+def test_line_reg_fails_a_dead_circuit(tmp_path):
+    done, figures = run_line_reg(tmp_path, 7, 0)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert figures["vref_mv_per_v"] == 1000
+    assert figures["running"] == 0
+
+
+def test_line_reg_prints_nothing_without_its_circuit(tmp_path):
+    done, figures = run_line_reg(tmp_path, 7, 0.5, netlist=tmp_path / "absent.sp")
+    assert done.returncode != 0
+    assert "vref_mv_per_v" not in figures
