@@ -187,9 +187,9 @@ xmcie_7 IREF ctat_mg cie_7 VDD sg13_lv_pmos w=2u l=8u
 * pair, because a sink drain that followed VDD gave 9.3 mV/V of line regulation at fast_hot
 * and moved the best code at fs by one between 1.0 and 1.32 V.
 * The cascode diodes and the cascodes run at a twentieth of the sink current density, so
-* hinge_cascode sits about 0.17 V lower and the feed keeps 0.24 V or more at 1.0 V, ss and
-* bcs. Diodes of the sink size left it 0.15 V, and VREF moved 13 mV/V there. Both sit at
-* the same density, so each sink drain still sits at hinge_bias like its diode.
+* the feed keeps about 0.24 V at 1.0 V with ss devices and bcs passives, where diodes of the
+* sink size left it 0.15 V and VREF moved 13 mV/V. Both share one density, so each sink
+* drain still sits at hinge_bias like its diode.
 xmhf hinge_cascode ptat_mg VDD VDD sg13_lv_pmos w=2u l=8u
 xnhc0 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=1.2u l=2u ng=4
 xnhc1 hinge_cascode hinge_cascode hinge_bias VSS sg13_lv_nmos w=1.2u l=2u ng=4

@@ -333,6 +333,11 @@ The landing of the pin-counted power-down and the supply detector was read and r
      - minor (docs)
      - Figures withdrawn, claim narrowed.
      - Datasheet and README.
+   * - R42
+     - With ss devices, bcs passives and 100 C the hinge feed left saturation below 1.1 V: 13.08 mV/V (14.93 at code 7).
+     - major
+     - Cascodes and their diodes at a twentieth of the sink density.
+     - Row crossing_line_regulation, 7.68 mV/V.
 
 Review of the curvature term
 ----------------------------

@@ -29,7 +29,7 @@ add("pc2", ("pmos", 40.0, 1.0, 4), "VSS", "VSS", "ctat_v")
 
 # HINGE BIAS AND SINKS
 HINGE_SINK = ("nmos", 0.3, 10.0, 1)
-HINGE_CASCODE = ("nmos", 1.2, 2.0, 4)
+HINGE_CASCODE = ("nmos", 1.2, 2.0, 4)   # 0.3 um fingers keep the row height
 add("nhd0", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
 add("nhd1", HINGE_SINK, "hinge_bias", "hinge_bias", "VSS")
 add("nhc0", HINGE_CASCODE, "hinge_cascode", "hinge_cascode", "hinge_bias")

@@ -46,37 +46,40 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 ## Results
 
-The figures below were printed by the sign-off step of the CI run `.ci/run` on a clean clone of commit 3182e16 (signoff 1.6c, 25 Dec 2026, a copy of the shared folder beside it, empty HOME, 8 cores). It ended SIGNOFF PASS for `signoff/havenref.toml` (27 of 27 spec items in 623 s, 4 of 4 faults) and for `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, where only the three rows of `signoff/pending` fail. `make test` took 985 s. The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents leave them unchanged.
+The figures below were printed by `signoff run signoff/havenref.toml` on commit 49a0fbe (signoff 1.6c, 26 Dec 2026, 8 cores), which ended SIGNOFF PASS (27 of 27 spec items, 4 of 4 faults). The SCCT core is simulated as extracted from its layout (capacitance only), and the other blocks as schematics with estimated wire loads. Figures are at the nominal trim code unless a row says otherwise. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). Later commits that touch only documents and comments leave them unchanged.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VREF (V) | 0.475 to 0.525 at tt, 0.45 to 0.55 elsewhere | 0.4974 | 0.5390 | 0.4578 |
-| IREF (uA) | 0.95 to 1.05 at tt, 0.8 to 1.2 elsewhere | 0.989 | 0.982 | 0.998 |
+| VREF (V) | 0.475 to 0.525 at tt, 0.45 to 0.55 elsewhere | 0.4975 | 0.5390 | 0.4580 |
+| IREF (uA) | 0.95 to 1.05 at tt, 0.8 to 1.2 elsewhere | 0.990 | 0.982 | 0.998 |
 | Start-up after a ramp and an EN cycle, -20 and 100 C | every run | yes | yes | yes |
 | Supply current (uA) | at most 25 at tt | 8.04 | | |
-| PTAT loop phase margin (deg) | at least 45 | 73.5 | 76.3 | 72.2 |
-| CTAT loop phase margin (deg) | at least 45 | 60.3 | 64.6 | 67.5 |
-| VREF TC at the best code (ppm/C) | at most 150 | 23.4 (code 4) | 45.9 (code 5) | 41.4 (code 3) |
-| VREF 3-sigma spread at 1.0 V, 40 samples (%) | at most 8 | 1.82 | 1.75 | 2.00 |
+| PTAT loop phase margin (deg) | at least 45 | 73.5 | 76.3 | 72.1 |
+| CTAT loop phase margin (deg) | at least 45 | 60.3 | 64.7 | 67.5 |
+| VREF TC at the best code (ppm/C) | at most 150 | 24.4 (code 4) | 49.5 (code 4) | 44.5 (code 3) |
+| VREF 3-sigma spread at 1.0 V, 40 samples (%) | at most 8 | 3.03 | 2.57 | 3.85 |
 | Samples that start, 40 at 1.0 V | all 40 | 40 | 40 | 40 |
-| Trimmed VREF TC of 40 samples (ppm/C) and their best codes | at most 150, codes 1 to 6 | 12.6 to 45.0, codes 3 to 4 | 27.7 to 53.6, codes 4 to 5 | 14.2 to 56.8, codes 2 to 3 |
-| Line regulation, 1.0 to 1.32 V (mV/V) | at most 10 | 3.78 | 4.44 | 5.27 |
-| PSR at 1 kHz (dB of rejection) | at least 26 | 49.8 | 41.4 | 45.4 |
+| Trimmed VREF TC of 40 samples (ppm/C) and their best codes | at most 150, codes 1 to 6 | 16.0 to 44.0, codes 3 to 4 | 25.0 to 52.8, codes 4 to 5 | 14.2 to 55.7, codes 2 to 3 |
+| Line regulation, 1.0 to 1.32 V, worst of the eight codes (mV/V) | at most 10 | 4.65 | 5.70 | 5.86 |
+| The same at the nominal code (mV/V) | | 3.64 | 4.44 | 4.95 |
+| PSR at 1 kHz (dB of rejection) | at least 26 | 50.0 | 41.4 | 45.7 |
 | Least PSR from 10 Hz to 10 MHz (dB of rejection) | at least 10 (own row) | 25.8 | 24.7 | 25.5 |
 | Wake-up to 1 % into 10 pF (us) | at most 50 | 11.3 | 18.6 | 11.5 |
 | Power-on with EN tied high, worst of ramps of 1 us to 1 ms (us) | at most 50 (own row) | 12.5 | 18.3 | 10.6 |
-| Power-down current at 100 C, every pin, worst code (nA) | at most 100 | 19.4 | 5.1 | 73.1 |
-| Model against transistors on VREF (mV) | at most 2 | 0.039 | 0.148 | 0.149 |
+| Power-down current at 100 C, every pin, worst code (nA) | at most 100 | 20.3 | 5.2 | 76.8 |
+| Model against transistors on VREF (mV) | at most 2 | 0.040 | 0.139 | 0.148 |
 | Trim step error of the model's ladder at 27 C (LSB) | at most 0.5 (own row) | 0.050 | 0.075 | 0.035 |
 | Upper NMOS SCCT drain-source voltage (mV) | at least 130 (own row) | 417 | 596 | 190 |
 | V_PTAT change for twice the SCCT current (mV) | at most 25 (own row) | 12.9 | 9.3 | 20.2 |
 | VREF shift with EN at 0.7 VDD (mV) | at most 1 (own row) | 0.0007 | 0.0001 | 0.0000 |
 | Longest injector run with EN between the rails (us) | at most 5 (own row) | 1.44 | 3.09 | 0.93 |
-| The same at slow_cold and 30 C, 8 samples (us) | at most 5 (own row) | | 3.18 to 3.22 | |
+| The same at slow_cold and 30 C, 8 samples (us) | at most 5 (own row) | | 3.14 to 3.30 | |
 
-Stretch goals at tt, which gate nothing: the VREF TC of 23.4 ppm/C meets the 60 ppm/C goal, and the IREF TC of 132.9 ppm/C meets the 300 ppm/C goal. Before the curvature hinges the VREF TC at tt was 78.2 ppm/C, and the design notes show VREF against temperature before and after.
+Stretch goals at tt, which gate nothing: the VREF TC of 24.4 ppm/C meets the 60 ppm/C goal, and the IREF TC of 129.1 ppm/C meets the 300 ppm/C goal. Before the curvature hinges the VREF TC at tt was 78.2 ppm/C, and the design notes show VREF against temperature before and after.
 
-The power-down current is the sum of the currents of every source (VDD, EN, each TRIM pin through 10 kOhm, and the IREF load) at the worst of the eight trim codes. It is 7.2 nA above the figure before the hinges at fast_hot, where the hinge sinks leak through the hinge diodes into VREF and IREF (see the review of the curvature term), and it stays above the 50 nA we aim at.
+The power-down current is the sum of the currents of every source (VDD, EN, each TRIM pin through 10 kOhm, and the IREF load) at the worst of the eight trim codes. At fast_hot it is 10.9 nA above the figure before the hinges, where the hinge sinks leak through the hinge diodes into VREF and IREF (see the review of the curvature term), and it stays above the 50 nA we aim at.
+
+At code 7 the line regulation is 3.1 to 3.9 mV/V above that of code 0 at these corners, and 5.6 mV/V above it with ss devices, bcs passives and 100 C, because the source switch of a trim bit drops more at 1.0 V. `line_reg` therefore judges the worst of the eight codes, with the TRIM pins strapped to VDD or VSS through 10 kOhm.
 
 `tempco` starts every operating point from one list of running-state nodesets shared with `psr` and the stability deck, and no tempco run took ngspice's transient fallback in this run. The 120 mismatch samples of the trimmed-TC rows, which took most of the CI time before, now take a few minutes.
 
@@ -84,11 +87,13 @@ The power-down current is the sum of the currents of every source (VDD, EN, each
 
 `model/` solves each loop for its current at every temperature, V_PTAT plus the loop error across R1 and V_CTAT plus its error across R3, and then gives VREF = R2 (a(code) I_PTAT + b I_CTAT + H) and IREF beside it, where H is the current of the curvature hinges. Every leg current depends on its own drain voltage, and each trim bit's legs are measured through the trim switches. The `model` bench takes every parameter from block simulations at the corner: the core with the trim block against master current and temperature with the hinges held off, the hinge currents with both masters at the model's operating point, the resistor bank, and each OTA with the start-up and enable blocks at the model's operating point. Mismatch comes from 24 seeded samples of the same blocks with the kit's mismatch models at -20 and 100 C, and the model draws 1000 samples from them by groups of terms that share devices. The bench then runs the whole circuit's temperature sweep at every code and compares.
 
-In the CI run the model picked the same best code as the transistors at the three corners and agreed with them within 0.04 to 0.15 mV on VREF across -20 to 100 C there (within 0.21 mV over all eight codes). Every one of its 1000 samples met 150 ppm/C at its own best code at every corner. Its 3-sigma spread before trim was 3.14, 2.80 and 3.90 % at tt, slow_cold and fast_hot (at the corner supply), against 1.82, 1.75 and 2.00 % from the 40 transistor samples of the same run at 1.0 V. The transistor spread fell with the re-centred ladder (2.62 to 3.25 % before) while the model's did not, so the model now gives 1.6 to 2 times the spread of the transistors. We have not found the cause. The model's hinge mismatch terms are straight lines between -20 and 100 C, which is crude for three staggered hinges, and may add to it. Until the cause is known the model's spread and yield are not estimates of the transistors' spread.
+In the run named above the model picked the same best code as the transistors at the three corners and agreed with them within 0.04 to 0.15 mV on VREF across -20 to 100 C there (within 0.21 mV over all eight codes). Every one of its 1000 samples met 150 ppm/C at its own best code at every corner. Its 3-sigma spread before trim was 3.15, 2.83 and 3.87 % at tt, slow_cold and fast_hot (at the corner supply), against 3.03, 2.57 and 3.85 % from the 40 transistor samples of the same run at 1.0 V. Before the core was last redrawn the transistors read 1.82, 1.75 and 2.00 %, a gap of 1.6 to 2 times whose cause we had not found. A redrawn core gives the same seeds a new draw on the extracted netlist, while on the schematic netlist the 40 samples at tt read 2.79 % before the redrawing and 2.80 % after it (design notes), so as far as these runs show the gap was a low draw. Forty samples leave a sigma uncertain by about 11 %, and the model's hinge mismatch terms are straight lines between -20 and 100 C, which is crude for three staggered hinges.
 
 ### Crossings
 
-`make crossings` runs the benches once at thirteen crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. `signoff/havenref_crossings.toml` holds five of them in CI: the start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V), the resistor crossings (ff with wcs passives at 1.0 V and 100 C, where the nominal best code sits highest and 40 mismatch samples check the trimmed TC and best code, and ss with bcs passives at 1.0 V and 100 C, where VREF is highest), and fs at 1.0 V and 100 C, where the start from a supply ramp with EN tied high was slowest. In the CI run the 40 samples at ff with wcs passives, 1.0 V and 100 C read 17.6 to 60.4 ppm/C at best codes 3 to 5. The resistor crossings miss: VREF reads 0.4425 V at ff with wcs passives, 1.0 V and 100 C and 0.4428 V at ff with wcs passives, 1.32 V and -20 C, against 0.45 to 0.55 V, and IREF 0.790 uA against 0.8 to 1.2 uA there and 1.216 uA at ss with bcs passives and -20 C. VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so rows crossing_vref and crossing_iref stay on the pending list with those figures. Row crossing_startup reads 0 at ff with wcs passives, 1.32 V and -20 C only because started requires VREF inside that window (the injectors are off and VREF is still), and it is listed with that reason. `make crossings` on commit af0255c found every other row of its benches met at every crossing. Line regulation is not among them, and it fails its limit with ss devices, bcs passives and 100 C (two benches whose zero-supply operating point failed at ss with bcs passives and -20 C were mended and run again there), with the nominal best code between 2 and 5 and the TC at the best code at most 56.1 ppm/C.
+`make crossings` runs the benches once at thirteen crossings of the device corners with the supply, the temperature and the resistor and capacitor corners, outside CI, and `doc/crossings.md` records the runs. `signoff/havenref_crossings.toml` holds five of them in CI: the start-up crossings (ff and fs with wcs passives at -20 C and 1.32 V), the resistor crossings (ff with wcs passives at 1.0 V and 100 C, where the nominal best code sits highest and 40 mismatch samples check the trimmed TC and best code, and ss with bcs passives at 1.0 V and 100 C, where the hinge bias has least headroom and line regulation is held at the worst code), and fs at 1.0 V and 100 C, where the start from a supply ramp with EN tied high was slowest. In `signoff run signoff/havenref_crossings.toml` on commit 49a0fbe the 40 samples at ff with wcs passives, 1.0 V and 100 C read 19.1 to 60.6 ppm/C at best codes 3 to 5, and line regulation with ss devices, bcs passives and 100 C read 7.68 mV/V at code 7 (5.79 mV/V at the nominal code).
+
+The resistor crossings miss. Over 1.0 and 1.32 V and -20 to 100 C, VREF reads from 0.4420 V with ff devices and wcs passives (1.0 V, -20 C) to 0.5521 V with ss devices and bcs passives (1.32 V, 60 C), against 0.45 to 0.55 V, and IREF from 0.7906 uA (ff, wcs, 1.0 V, 100 C) to 1.2202 uA (ss, bcs, 1.32 V, -20 C), against 0.8 to 1.2 uA. In CI, row crossing_vref misses at ff_wcs_hot_1v0, ff_wcs_cold and ss_bcs_hot_1v0 (0.4428, 0.4429 and 0.5502 V), and crossing_iref at ff_wcs_hot_1v0 and ss_bcs_hot_1v0 (0.7906 and 1.2003 uA). VREF follows the PMOS threshold through V_CTAT, and three recorded attempts (in `doc/attempts/`) did not narrow the spread, so both rows stay on the pending list with those figures. Row crossing_startup reads 0 at ff with wcs passives, 1.32 V and -20 C only because started requires VREF inside that window (the injectors are off and VREF is still), and it is listed with that reason. `make crossings` on commit 49a0fbe, whose benches include `line_reg`, found every other row met at every crossing, with the nominal best code between 2 and 5, the TC at the best code at most 55.4 ppm/C and the line regulation at most 7.68 mV/V. The rows startup and en_high_level read as missed only where VREF lies outside its window.
 
 ### Layout
 
@@ -123,9 +128,9 @@ The faults check of `signoff run` applies each patch in `tests/faults/` to a cop
 | `.ci/run` | installs what the tests need, then runs `make test` |
 
 The project needs:
-- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The last verdicts that we saw, in the CI run on commit 3182e16, are SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, with its three rows on `signoff/pending`.
+- `signoff`, the sign-off command installed on the machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. The last verdicts that we saw, in the runs on commit 49a0fbe named above, are SIGNOFF PASS for `signoff/havenref.toml` and `signoff/scct_core.toml`, and SIGNOFF OPEN for `signoff/havenref_crossings.toml`, with its three rows on `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
 - KLayout, with the kit's PCells, to draw the core, and its Python module for the own rule checks.
 - Python 3 with NumPy and pytest, for the measurement code in `meas/` and its tests, and Matplotlib for the datasheet curves. `.ci/run` installs all three from PyPI, since a curve is drawn in the tests.
 
-The CI run on commit 3182e16 (clean clone with a copy of the shared folder beside it, empty HOME, 8 cores, alone on the machine) took 985 s in `make test`, within the 30 minutes we aim at.
+On commit 49a0fbe (8 cores, alone on the machine) `signoff run` took 22 minutes for `signoff/havenref.toml`, 3.4 minutes for `signoff/havenref_crossings.toml` and 17 s for `signoff/scct_core.toml`, 26 minutes together, within the 30 minutes we aim at for `make test`.

@@ -8,6 +8,7 @@ The three corners of the sign-off (tt, slow_cold and fast_hot) tie the device co
 | ff_bcs_hot_1v0 | ff | 1.0 | 100 | bcs |
 | ff_bcs_cold | ff | 1.32 | -20 | bcs |
 | ss_bcs_cold | ss | 1.0 | -20 | bcs |
+| ss_bcs_hot_1v0 | ss | 1.0 | 100 | bcs |
 | ff_wcs_cold | ff | 1.32 | -20 | wcs |
 | ff_wcs_hot | ff | 1.32 | 100 | wcs |
 | ff_wcs_hot_1v0 | ff | 1.0 | 100 | wcs |
@@ -210,3 +211,57 @@ Run of `make crossings` on commit af0255c, 25 Dec 2026, with the three curvature
 In this run the zero-supply operating point of `power_up` and `power_on_ramps` failed at ss with bcs passives and -20 C (ss_bcs_cold, and the -20 C point of ss_bcs_hot_1v0), on a singular matrix in the extracted core. Both benches now shunt every node by 1 TOhm, as `tempco` does, and the figures in parentheses come from `signoff sim` of the two benches there on commit 3182e16: VREF 0.5474 V and IREF 1.216 uA at -20 C, started = 1 at -20 and 100 C, and 12.67 us for the slowest ramp. At tt the shunt moved VREF by 10 uV.
 
 The nominal best code now lies between 2 (sf at 1.32 V and 100 C) and 5 (slow_cold and every fs crossing) at every crossing, and the TC at the best code is at most 56.1 ppm/C (was 114.1). The largest second difference of any code's sweep at any crossing is 6.1e-4 of the mean (sf_cold), against the 1.5e-3 at which `tempco_post.py` takes a point for a solver artefact. The curvature term flattens VREF at the nominal code, so with ff devices and wcs passives VREF now sits near 0.443 V at both temperatures and both supplies, and ff_wcs_cold joins the resistor crossings that miss the VREF window. There row startup reads 0 only because started requires VREF inside 0.45 to 0.55 V: both injectors are off (0.1 pA), VREF is still (0.15 uV peak to peak) and the ramp and EN-cycle states agree within 3.5 uV. The highest VREF is 0.5477 V, inside the window, and the highest IREF 1.216 uA at ss with bcs passives and -20 C. The CTAT loop keeps at least 55.9 degrees (ff_bcs_cold), lower than before because the hinge strings load its mirror gate. The supply rejection at 1 kHz is 26.8 dB at ss_bcs_hot_1v0, close to the 26 dB that row psr_1k holds at the sign-off corners, and the worst rejection over frequency is 19.0 dB there (row psr_all_frequencies holds 10 dB). Power-down is at most 73.1 nA (ff at 1.32 V), wake-up at most 18.6 us and power-on at most 18.3 us.
+
+
+## After the hinge bias repair
+
+Run of `make crossings` on commit 49a0fbe, 26 Dec 2026, with the hinge cascodes and their diodes at a twentieth of the sink density, and with `line_reg` among the benches. Mismatch was left out. A figure in bold misses its row, the code in parentheses beside the TC is the nominal best code, and the figure in parentheses beside the line regulation is that of the nominal code (the row takes the worst of the eight codes, code 7 at every crossing).
+
+| crossing | main_vref | main_iref | startup | ptat_loop_pm | ctat_loop_pm | line_regulation | psr_1k | psr_all_frequencies | wakeup | power_on_ramp_settle | power_down_current | vref_tc (best code) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.539 | 0.9818 | 1 | 76.3 | 64.66 | 5.696 (4.438) | 41.41 | 24.74 | 18.6 | 18.29 | 5.214 | 49.49 (4) |
+| ff_bcs_hot_1v0 | 0.4564 | 0.994 | 1 | 72.75 | 68.02 | 5.856 (4.949) | 44.01 | 22.31 | 10.75 | 13.62 | 57.89 | 38.17 (3) |
+| ff_bcs_cold | 0.4512 | 1.001 | 1 | 68.85 | 55.9 | 3.611 (2.934) | 53.2 | 28.48 | 6.095 | 8.538 | 76.78 | 44.52 (3) |
+| ss_bcs_cold | 0.5474 | **1.216** | **0** | 70.41 | 57.93 | 6.462 (5.015) | 39.86 | 24.77 | 12.85 | 12.62 | 5.209 | 39.74 (3) |
+| ss_bcs_hot_1v0 | **0.5502** | **1.2** | **0** | 73.09 | 60.86 | 7.684 (5.793) | 38.82 | 19.82 | 15.41 | 15.43 | 5.209 | 39.74 (3) |
+| ff_wcs_cold | **0.4429** | 0.8058 | **0** | 74.9 | 62.17 | 3.356 (2.761) | 52.91 | 28.56 | 15.42 | 16.44 | 76.77 | 40.5 (4) |
+| ff_wcs_hot | **0.4445** | **0.7943** | **0** | 77.79 | 74.22 | 6.119 (5.324) | 44.08 | 25.71 | 15.33 | 13.82 | 76.77 | 40.5 (4) |
+| ff_wcs_hot_1v0 | **0.4428** | **0.7906** | **0** | 78.22 | 74.6 | 6.119 (5.323) | 44 | 22.61 | 14.36 | 14.51 | 57.89 | 31.72 (4) |
+| fs_wcs_cold | 0.5116 | 0.9319 | 1 | 75.44 | 63.94 | 4.489 (3.521) | 52.81 | 28.89 | 14.71 | 14.93 | 35 | 49.77 (5) |
+| sf_cold | 0.4753 | 0.9498 | 1 | 72.88 | 60.9 | 3.872 (3.054) | 45.01 | 25.3 | 14.95 | 15.17 | 12.71 | 55.4 (2) |
+| sf_hot | 0.4849 | 0.9526 | 1 | 74.74 | 67.05 | 4.879 (3.902) | 51.11 | 24.59 | 11.36 | 14.12 | 21.24 | 53.51 (2) |
+| fs_cold | 0.5144 | 1.029 | 1 | 73.13 | 61 | 4.701 (3.676) | 43.86 | 25.74 | 13.31 | 13.54 | 27.14 | 37.21 (5) |
+| fs_hot | 0.5108 | 1.004 | 1 | 75.11 | 64.72 | 5.958 (4.693) | 48.14 | 24.83 | 10.91 | 9.753 | 35 | 39.26 (5) |
+
+| crossing | scct_upper_saturation | scct_current_dependence | scct_ripple | en_high_level | en_mid_level |
+|---|---|---|---|---|---|
+| slow_cold | 596.1 | 9.286 | 0 | 0.0001 | 3.094 |
+| ff_bcs_hot_1v0 | 198.3 | 20.11 | 0 | 0.0001 | 1.502 |
+| ff_bcs_cold | 405.7 | 10.48 | 0 | 0.0002 | 0.8264 |
+| ss_bcs_cold | 610.6 | 10.74 | 0 | 0 | 2.71 |
+| ss_bcs_hot_1v0 | 403.8 | 21.03 | 0 | **1000** | 2.699 |
+| ff_wcs_cold | 391.5 | 8.897 | 0.0001 | **1000** | 0.8547 |
+| ff_wcs_hot | 167.2 | 17.16 | 0 | **1000** | 0.9489 |
+| ff_wcs_hot_1v0 | 175.3 | 17.12 | 0 | **1000** | 1.597 |
+| fs_wcs_cold | 439.8 | 9.049 | 0 | 0 | 1.061 |
+| sf_cold | 552.6 | 9.986 | 0.0001 | 0 | 2.17 |
+| sf_hot | 330.8 | 19.44 | 0 | 0 | 1.229 |
+| fs_cold | 453.7 | 9.71 | 0 | 0 | 2.22 |
+| fs_hot | 228.4 | 18.89 | 0 | 0.0004 | 1.159 |
+
+Line regulation now meets 10 mV/V at every crossing, at most 7.68 mV/V at code 7 and 5.79 mV/V at the nominal code with ss devices, bcs passives, 1.0 V and 100 C, where on commit f514a6c it read 14.93 and 13.08 mV/V. The supply rejection at 1 kHz there rose from 26.8 to 38.8 dB, since the hinge currents no longer follow the supply. Every row that held on commit af0255c still holds, except where a row needs VREF or IREF inside its window with ss devices and bcs passives. There VREF now reads 0.5502 V and IREF 1.2003 uA at 1.0 V and 100 C, about what they already read at 1.32 V. Row startup reads 0 at the 100 C point of ss_bcs_cold and ss_bcs_hot_1v0, and en_high_level 1000 at ss_bcs_hot_1v0, only because both need VREF inside 0.45 to 0.55 V: both injectors are off (2.7 pA), VREF is still (0.08 uV peak to peak), the ramp and EN-cycle states agree within 0.2 uV, and VREF moves by 0.001 mV with EN at 0.7 VDD. The nominal best code lies between 2 and 5, and the TC at the best code is at most 55.4 ppm/C (sf_cold). The CTAT loop keeps at least 55.9 degrees (ff_bcs_cold), power-down is at most 76.8 nA (ff at 1.32 V), wake-up at most 18.6 us and power-on at most 18.3 us.
+
+The resistor crossings were also run at both supplies and at -20, 27, 60 and 100 C (`signoff sim` of `power_up` on the configuration that `make crossings` writes, with `--at vdd=1.0,1.32 --at temp=-20,27,60,100`), on commit f514a6c before the repair and on commit 49a0fbe after it. A figure in bold lies outside the window.
+
+| crossing | VDD (V) | -20 C | 27 C | 60 C | 100 C |
+|---|---|---|---|---|---|
+| ss_bcs_hot_1v0, VREF (V) | 1.0 | 0.5474 | 0.5493 | **0.5503** | **0.5502** |
+| ss_bcs_hot_1v0, VREF (V) | 1.32 | 0.5490 | **0.5510** | **0.5521** | **0.5520** |
+| ss_bcs_hot_1v0, IREF (uA) | 1.0 | **1.2163** | **1.2134** | **1.2094** | **1.2003** |
+| ss_bcs_hot_1v0, IREF (uA) | 1.32 | **1.2202** | **1.2173** | **1.2135** | **1.2045** |
+| ff_wcs_hot_1v0, VREF (V) | 1.0 | **0.4420** | **0.4433** | **0.4431** | **0.4428** |
+| ff_wcs_hot_1v0, VREF (V) | 1.32 | **0.4429** | **0.4443** | **0.4442** | **0.4445** |
+| ff_wcs_hot_1v0, IREF (uA) | 1.0 | 0.8032 | 0.8012 | **0.7967** | **0.7906** |
+| ff_wcs_hot_1v0, IREF (uA) | 1.32 | 0.8058 | 0.8038 | **0.7995** | **0.7943** |
+
+Over these points VREF spans 0.4420 to 0.5521 V and IREF 0.7906 to 1.2202 uA after the repair, against 0.4419 to 0.5521 V and 0.7901 to 1.2202 uA before it, so the misses of the resistor crossings keep their extremes. Before the repair the starved hinges held VREF at 1.0 V and 100 C with ss devices and bcs passives at 0.5477 V, inside the window, while at 1.32 V it read 0.5519 V. The pending reasons of rows crossing_vref and crossing_iref give the extremes over both supplies.

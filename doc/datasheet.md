@@ -41,7 +41,7 @@ The core is built from self-cascode composite transistors (SCCT). A stack of two
 
 The figures below come from ngspice runs of the whole circuit with the SCCT core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads, except the rows whose source is the model. Typical is the tt corner (1.2 V, 27 C). Min and max are the lowest and highest values over the three sign-off corners: tt, slow_cold (ss, 1.0 V, -20 C, wcs resistors and capacitors) and fast_hot (ff, 1.32 V, 100 C, bcs). The trim code is 4, the TRIM pins are driven through 10 kOhm, VREF carries 10 pF, and IREF flows into 0.6 V, unless the conditions say otherwise. The runs are "corners" and "spread" of commit dc992c5 and "model" of commit 77a9d57. `doc/datasheet_runs.md` lists their command lines and every figure they printed.
 
-Note that these runs came before the curvature hinges, the re-centred trim ladder and the shorter start-up injectors, and the table has not been run again on the circuit that now ships. The README gives the figures of the CI run on commit 3182e16 for every row of the specification, and the sections below that name that run use its figures.
+Note that these runs came before the curvature hinges, the re-centred trim ladder and the shorter start-up injectors, and the table has not been run again on the circuit that now ships, except the rows marked sign-off. Those come from `signoff run signoff/havenref.toml` on commit 49a0fbe, whose figures the README gives for every row of the specification, and the sections below that name the sign-off run use its figures.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run and bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,8 @@ Note that these runs came before the curvature hinges, the re-centred trim ladde
 | VREF TC, box method, -20 to 100 C | code 4 | 96.7 | 96.7 | 105.6 | ppm/C | corners, tempco | extracted core |
 | Model against transistors on VREF | best code, -20 to 100 C, 1.0 V | 0.25 | 0.38 | 0.38 | mV | model, model | model and extracted core |
 | Trim step error of VREF | 27 C, 1.0 V | 0.017 | 0.022 | 0.032 | LSB | model, model | model |
-| VREF line regulation | VDD 1.0 to 1.32 V | 2.66 | 2.66 | 3.89 | mV/V | corners, line_reg | extracted core |
+| VREF line regulation | VDD 1.0 to 1.32 V | 3.64 | 3.64 | 4.95 | mV/V | sign-off, line_reg | extracted core |
+| VREF line regulation | VDD 1.0 to 1.32 V, worst of the eight codes (code 7) | 4.65 | 4.65 | 5.86 | mV/V | sign-off, line_reg | extracted core |
 | VREF supply rejection | 1 kHz | 42.2 | 52.4 | 52.4 | dB | corners, psr | extracted core |
 | VREF supply rejection | 100 kHz | 24.2 | 25.7 | 25.7 | dB | corners, psr | extracted core |
 | VREF supply rejection, worst | 10 Hz to 10 MHz | 24.1 | 25.7 | 25.7 | dB | corners, psr | extracted core |
@@ -65,17 +66,17 @@ Note that these runs came before the curvature hinges, the re-centred trim ladde
 | VREF noise | 10 Hz to 10 MHz | 166 | 173 | 183 | uV rms | corners, noise | extracted core |
 | IREF | | 0.989 | 1.009 | 1.009 | uA | corners, power_up | extracted core |
 | IREF TC, box method, -20 to 100 C | best code for VREF | 154 | 184 | 197 | ppm/C | corners, tempco | extracted core |
-| IREF change with supply | VDD 1.0 to 1.32 V | 0.72 | 0.72 | 1.03 | %/V | corners, line_reg | extracted core |
+| IREF change with supply | VDD 1.0 to 1.32 V | 0.94 | 0.94 | 1.34 | %/V | sign-off, line_reg | extracted core |
 | IREF compliance, highest load voltage | IREF within 1 % of its value at 0.6 V | 0.795 | 0.954 | 1.055 | V | corners, iref_compliance | extracted core |
 | IREF compliance, lowest load voltage | IREF within 1 % of its value at 0.6 V | 0 | 0 | 0 | V | corners, iref_compliance | extracted core |
 | Supply current | EN high | 7.00 | 7.46 | 7.96 | uA | corners, power_up | extracted core |
-| Supply current | EN low, 100 C, every pin counted, worst code | 4.0 | 17.0 | 65.9 | nA | CI, power_down | extracted core |
+| Supply current | EN low, 100 C, every pin counted, worst code | 5.2 | 20.3 | 76.8 | nA | sign-off, power_down | extracted core |
 | Wake-up time | EN crossing VDD/2 to VREF within 1 % | 8.5 | 13.3 | 20.8 | us | corners, wakeup | extracted core |
-| Power-on time | EN tied to VDD, from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms | 9.1 | 14.0 | 20.8 | us | CI, power_on_ramps | extracted core |
+| Power-on time | EN tied to VDD, from VDD at 95 % to VREF within 1 %, worst of ramps of 1 us to 1 ms | 10.6 | 12.5 | 18.3 | us | sign-off, power_on_ramps | extracted core |
 | PTAT loop phase margin | | 71.9 | 73.2 | 76.1 | deg | corners, stability | extracted core |
 | CTAT loop phase margin | | 84.8 | 85.0 | 85.7 | deg | corners, stability | extracted core |
 
-The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it, as the sum of the currents of every source (VDD, EN, each TRIM pin and the IREF load) at the worst of the eight codes. The rows marked CI come from the sign-off of the CI run named in the README. The model runs at 1.0 V here, to match the supply of the transistors' spread run, and its spread is taken at the temperature of each corner as theirs is.
+The power-down current is taken at 100 C with the process and supply of each corner, where the specification states it, as the sum of the currents of every source (VDD, EN, each TRIM pin and the IREF load) at the worst of the eight codes. The line regulation rows are taken at 1.0 and 1.32 V whatever the corner's supply. The model runs at 1.0 V here, to match the supply of the transistors' spread run, and its spread is taken at the temperature of each corner as theirs is.
 
 ## Typical curves
 
@@ -127,23 +128,23 @@ These figures come from `.noise`, in which the kit's rppd resistors make both th
 
 ### Power-down and wake-up
 
-With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the macro draws 4.0 to 65.9 nA at 100 C with every pin counted at the worst trim code (`power_down` in the CI run), the largest at fast_hot, and 4.91 to 16.77 nA at 27 C (`signoff sim` of `power_down` at 27 C on commit adfc553, where at tt and slow_cold the current was still falling by about 0.14 nA when it was read). At fast_hot the start-up block carries about 23 nA, the enable block 22 nA and the core 15 nA (an operating point with EN low, see `doc/design_notes.md`). No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF). IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
+With EN low both loops are open, the mirror gates are clamped to VDD and the NMOS stage gates to VSS, so the macro draws 5.2 to 76.8 nA at 100 C with every pin counted at the worst trim code (`power_down` in the sign-off run), the largest at fast_hot, and 4.91 to 16.77 nA at 27 C (`signoff sim` of `power_down` at 27 C on commit adfc553, where at tt and slow_cold the current was still falling by about 0.14 nA when it was read). At fast_hot the start-up block carries about 23 nA, the enable block 22 nA and the core 15 nA (an operating point with EN low, see `doc/design_notes.md`). No mirror leg feeds R2, so VREF falls to VSS through R2 with a time constant of R2 times the VREF capacitance (about 2.5 us with 10 pF). IREF falls below 1 nA. The TRIM pins may stay driven in power-down.
 
-When EN rises, VREF is within 1 % of its final value after 8.8 to 21.1 us into 10 pF, the longest at slow_cold (`wakeup` in the CI run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
+When EN rises, VREF is within 1 % of its final value after 11.3 to 18.6 us into 10 pF, the longest at slow_cold (`wakeup` in the sign-off run). The benches drive EN and the TRIM pins with full logic levels through 10 kOhm.
 
-With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most 9.1 to 20.8 us, the worst over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and 17.4 us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the CI run). A top-level transient of a supply ramp with EN tied high needs a maximum time step of 0.5 us or less through the detector's trip: with steps of 1 us or more ngspice can stop there with "timestep too small", because the detector and the injector decisions flip within a microsecond (see the design notes). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
+With EN tied to VDD, a supply detector holds the loops off until VDD has passed its trip (0.34 to 0.74 V over the process corners and temperatures), so every supply ramp starts as an EN edge does. From VDD reaching 95 % of its final value, VREF is within 1 % after at most 10.6 to 18.3 us, the worst over ramps of 1 us, 20 us, 60 us and 1 ms at the three corners, and 15.3 us with fs devices, 1.0 V and 100 C (`power_on_ramps` in the sign-off runs of `signoff/havenref.toml` and `signoff/havenref_crossings.toml` on commit 49a0fbe). A top-level transient of a supply ramp with EN tied high needs a maximum time step of 0.5 us or less through the detector's trip: with steps of 1 us or more ngspice can stop there with "timestep too small", because the detector and the injector decisions flip within a microsecond (see the design notes). A dip of the supply with EN high does not reset the detector, and the loops then recover from the state that the dip left: after a dip to 0 V for 1 or 10 us or to 0.2 V for 10 us, VREF is within 1 % at most 22.7 us after VDD is back at 95 % (`supply_dip` on commit 81280c5, fs devices at 1.0 V and 100 C the slowest).
 
 ### Choosing the trim code
 
-Each code step adds a quarter of a PTAT mirror unit to VREF and IREF and moves the VREF TC by about 90 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 4 at tt, code 5 at slow_cold and code 3 at fast_hot, with 23.4, 45.9 and 41.4 ppm/C there (CI run on commit 3182e16, tempco), and the nominal best code lies between 2 and 5 at every crossing (`doc/crossings.md`). Three curvature hinges lift the hot end of VREF, so the remaining TC is set mostly by the rounding of the trim step. Today a user picks the code by sweeping the eight codes over temperature on the part, and keeps the code whose VREF changes least between -20 and 100 C.
+Each code step adds a quarter of a PTAT mirror unit to VREF and IREF and moves the VREF TC by about 90 ppm/C. The trim therefore sets the TC, not the value, and the code with the smallest TC is the one whose VREF changes least over temperature. At the sign-off corners this is code 4 at tt and slow_cold and code 3 at fast_hot, with 24.4, 49.5 and 44.5 ppm/C there (sign-off run, tempco), and the nominal best code lies between 2 and 5 at every crossing (`doc/crossings.md`). Three curvature hinges lift the hot end of VREF, so the remaining TC is set mostly by the rounding of the trim step. Today a user picks the code by sweeping the eight codes over temperature on the part, and keeps the code whose VREF changes least between -20 and 100 C.
 
-The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.15 mV over temperature at that code (CI run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.075 LSB.
+The Python model in `model/` gives the same best code as the transistors at the three corners, from block simulations alone, and tracks VREF within 0.15 mV over temperature at that code (sign-off run). Over 1000 model samples of mismatch a corner, every sample meets 150 ppm/C at its own best code, and the ladder of the eight codes rises in even steps, within 0.075 LSB.
 
 A production trim search is planned for a later revision.
 
 ## Known limitations
 
 - The IREF node must stay inside its compliance range, because above it current flows back into R2 and raises VREF.
-- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification: 0.4425 V at ff with wcs passives, 1.0 V and 100 C, and 0.4428 V there at 1.32 V and -20 C. IREF reads 0.790 uA at the first of them and 1.216 uA at ss with bcs passives, 1.0 V and -20 C, against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`doc/crossings.md`, run of commit af0255c).
+- VREF follows the PMOS threshold through the CTAT term, so at the crossings of device and passive corners it leaves the 0.45 to 0.55 V window of the specification. Over 1.0 and 1.32 V and -20 to 100 C it reads from 0.4420 V with ff devices and wcs passives (1.0 V, -20 C) to 0.5521 V with ss devices and bcs passives (1.32 V, 60 C), and IREF from 0.7906 uA (ff, wcs, 1.0 V, 100 C) to 1.2202 uA (ss, bcs, 1.32 V, -20 C), against 0.8 to 1.2 uA. Three recorded attempts did not close this, and it stays on the project's pending list with those figures (`doc/crossings.md`, runs of commit 49a0fbe).
 - The VREF noise of 1.15 uV/rtHz at 1 kHz is mostly flicker noise, and no row of the specification bounds it.
 - The two OTA compensation capacitors (15 pF each, 20000 um2 in all) are outside the drawn core, and only the core has been laid out.

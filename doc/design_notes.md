@@ -267,3 +267,20 @@ The model's core sweeps hold the master of one loop while the other is swept, so
 ## Zero-supply operating point at slow_cold
 
 Since the curvature hinges, the first operating point of the transient benches that start from a zero supply (`power_up`, `spread`, `line_reg`, `wakeup`, `power_on_ramps` and `scct_bias`) fails gmin and source stepping at slow_cold, on a singular matrix reported at internal nodes of the rppd units, and ngspice takes its transient fallback (the notes of the CI run on commit 3182e16). The same bench on the circuit before the hinges (commit b5f0ae9) converges, and so does the hinge circuit at tt and fast_hot. The state at zero supply is every node at VSS, which the fallback reaches, and every one of these benches checks after the ramp or the EN edge that both loops run, so no figure rests on it. We have not found which hinge node makes the matrix singular. At ss with bcs passives and -20 C the fallback itself failed, so `power_up` and `power_on_ramps` now shunt every node by 1 TOhm, as `tempco` does, and both complete there.
+
+## Hinge bias without headroom at 1.0 V
+
+With ss devices, bcs passives and 100 C, `line_reg` read 13.08 mV/V at the nominal code and 14.93 mV/V at code 7, against 10 mV/V (`signoff sim signoff/havenref_crossings.toml line_reg --corner ss_bcs_hot_1v0` on commit f514a6c). The bench had run only at the three sign-off corners, where slow_cold pairs ss devices with wcs passives at -20 C, and `make crossings` did not run it. The PTAT unit xmhf feeds the two stacked NMOS diode pairs of the hinge bias, and there hinge_cascode sat at 0.849 V with a 1.0 V supply. xmhf kept 0.15 V across it and left saturation below about 1.1 V, hinge_bias fell by 11 mV, and the three sinks and the hinge currents into VREF fell with the supply. bcs passives raise the currents and ss devices the thresholds, so this crossing is the tightest. With both bias nodes held at their 1.32 V values the same sweep read 5.4 mV/V.
+
+The cascode diodes and the three cascodes are now 1.2u/2u in four fingers of 0.3 um, at a twentieth of the current density of the bias diodes and the sinks. There hinge_cascode sits 0.10 V (at -20 C) to 0.17 V (at 100 C) lower, and xmhf keeps 0.24 to 0.32 V. The cascodes and their diodes share one density, so each sink drain still sits at hinge_bias, as its diode does. The same run on commit 49a0fbe reads 5.79 mV/V at code 4 and 7.68 mV/V at code 7.
+
+On the way:
+- Lower-density cascode diodes alone (0.3u/2.5u, 0.3u/1u and 2u/10u) lowered the sink drains with them, to 0.17 V with ff devices, wcs passives, 1.0 V and 100 C against 0.27 V for their diodes. The sinks carried less, and VREF there fell by 1.7 to 3.1 mV (scratch probe decks on the schematic).
+- Single 2 um wide devices would raise the fourth NMOS row by 1.7 um and take the core over its 30000 um2 area goal. Four 0.3 um fingers keep the row height and the core area (29795 um2).
+- With EN low the new cascodes no longer starve the sinks of the leakage that they mirror, and the power-down current at fast_hot rose from 73.1 to 76.8 nA (`signoff run signoff/havenref.toml` on commit 49a0fbe).
+- Code 7 reads 3.1 to 5.6 mV/V more than code 0 (the most at ss_bcs_hot_1v0), because the source switch of a trim bit drops more at 1.0 V. `line_reg` now judges the worst of the eight codes.
+- At 1.0 V VREF and IREF now read what they read at 1.32 V. With ss devices and bcs passives VREF reads 0.5521 V at 1.32 V and 60 C, before the change and after it. At ss_bcs_hot_1v0 (1.0 V, 100 C) it now reads 0.5502 V, against 0.5477 V with the starved hinges, and IREF 1.2003 uA against 1.195 uA. Over 1.0 and 1.32 V and -20, 27, 60 and 100 C at the two resistor crossings (`power_up`), VREF spans 0.4420 to 0.5521 V and IREF 0.7906 to 1.2202 uA, against 0.4419 to 0.5521 V and 0.7901 to 1.2202 uA on commit f514a6c. Rows crossing_vref and crossing_iref now also miss at ss_bcs_hot_1v0, and their pending reasons give the extremes over both supplies.
+
+## Transistor spread after the redrawn core
+
+The 40 samples of `spread` on the extracted core read a 3-sigma spread of 3.03, 2.57 and 3.85 % at tt, slow_cold and fast_hot on commit 49a0fbe, against 1.82, 1.75 and 2.00 % on commit 3182e16. The circuit change does not cause this. On the schematic netlist the same 40 samples at tt read 2.79 % on commit f514a6c and 2.80 % on commit 49a0fbe, each sample 0.07 to 0.12 mV above its value before. On the extracted netlist the samples changed order as well (sample 36 read 0.4945 V before and 0.4797 V after), so a redrawn core gives the same seeds a new draw. Forty samples leave a sigma uncertain by about 11 %, and the earlier draw sat low. The model's spread (3.15, 2.83 and 3.87 %) now lies within 1.1 times the transistors', so the gap of 1.6 to 2 times seen on commit 3182e16 came, as far as these runs show, from that low draw.
