@@ -35,21 +35,13 @@ set worst_code = -1
 set every_code_runs = 1
 foreach code 4 0 1 2 3 5 6 7
   let c = $code
-  let b2 = floor(c / 4)
-  let b1 = floor(c / 2) - 2 * b2
-  let b0 = c - 2 * floor(c / 2)
-  let r0h = 1e4 + (1 - b0) * 1e12
-  let r0l = 1e4 + b0 * 1e12
-  let r1h = 1e4 + (1 - b1) * 1e12
-  let r1l = 1e4 + b1 * 1e12
-  let r2h = 1e4 + (1 - b2) * 1e12
-  let r2l = 1e4 + b2 * 1e12
-  alter rt0h = $&r0h
-  alter rt0l = $&r0l
-  alter rt1h = $&r1h
-  alter rt1l = $&r1l
-  alter rt2h = $&r2h
-  alter rt2l = $&r2l
+  foreach bit 0 1 2
+    let b = floor(c / 2^$bit) - 2 * floor(c / 2^($bit + 1))
+    let high = 1e4 + (1 - b) * 1e12
+    let low = 1e4 + b * 1e12
+    alter rt{$bit}h = $&high
+    alter rt{$bit}l = $&low
+  end
   tran 0.1u 260u
   meas tran vcorner avg v(vref) from=50u to=60u
   meas tran v100 avg v(vref) from=90u to=100u
